@@ -1,0 +1,44 @@
+# Intrim build and sign-off
+SIGNOFF ?= signoff
+CONFIG := signoff/intrim.toml
+TCLSH ?= tclsh
+CORNER ?= typ
+
+.PHONY: all generate nodeset check-generated cases test tcltest signoff function blocks clean
+
+all: check-generated function
+
+generate:
+	$(TCLSH) tools/gen_trim.tcl spice
+
+# node guesses of the closed-loop benches, from simulations at the three corners
+nodeset:
+	$(TCLSH) tools/gen_nodeset.tcl benches/nodeset.spice
+
+check-generated:
+	rm -rf build/gen && mkdir -p build/gen
+	$(TCLSH) tools/gen_trim.tcl build/gen
+	diff -u spice/trim_switches.sp build/gen/trim_switches.sp
+	diff -u spice/input_stage.sp build/gen/input_stage.sp
+	diff -u spice/intrim.sp build/gen/intrim.sp
+
+cases:
+	$(TCLSH) tests/cases/make_cases.tcl
+
+tcltest:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+test: check-generated tcltest signoff
+
+function:
+	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+
+# block benches by hand, one corner
+blocks:
+	for deck in benches/blocks/*_tb.sp; do tools/spicerun $$deck $(CORNER) || exit 1; done
+
+clean:
+	rm -rf build
