@@ -47,6 +47,18 @@ All figures are from the schematic with estimated wire loads, from `signoff sim 
 
 The corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). The bias row is taken at -40 C with each corner's models and supply.
 
+## Waveforms
+
+Both plots are from the schematic at typ, drawn by `make plots`, which runs the sign-off decks through `tools/spicerun` and `tools/plot_waves.tcl`.
+
+![Start-up of the follower at typ](doc/plots/startup_typ.png)
+
+In the start-up bench the output runs up to 0.2 V above the input near the end of the supply ramp and stays within 5 mV of the input from 10.3 us on.
+
+![Gain-of-10 stage at typ](doc/plots/function_typ.png)
+
+In the function bench the trim pins step to code -21 from 20 to 25 us and back, and the output settles without ringing after every input step. The VCE of both input-pair halves stays below 0.8 V after the ramp.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -71,7 +83,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `spice/` | the five leaf cells and the top cell `intrim.sp` |
 | `tools/gen_trim.tcl` | generator of the strings, switches and decoder, whose output is committed in `spice/` |
-| `benches/` | sign-off benches; `benches/blocks/` holds block benches run by `tools/spicerun` |
+| `benches/` | sign-off benches; `benches/blocks/` holds block benches, and `tools/spicerun` runs either kind by hand at one corner |
+| `tools/plot_waves.tcl` | draws the waveform plots of `doc/plots/` |
 | `tcl/trim/` | the production trim procedure |
 | `tests/` | tcltest suites, with their synthetic logs in `tests/cases/` |
 | `doc/` | design review and design notes |
