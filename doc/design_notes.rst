@@ -45,6 +45,32 @@ switched, in the sg13_hv models of the decoder. Gear integration with
 ``reltol=1e-4`` in every transient bench lets the runs through, and the
 project's sign-off configuration sets ``method=gear`` for every simulation.
 
+With ff transistors, wcs passives, 85 C and 3.0 V the same edge stopped the
+run again, 38 ns into the rising edge, each time blamed on a different
+npn13G2 (one of the reference bank, one of the input pair). Trapezoidal
+integration, maxord 2 and looser abstol and vntol all stopped at the same
+instant. A stricter truncation-error control, ``trtol=1`` in place of the
+default 7, takes smaller steps through the edge and lets the run finish, so
+the sign-off configuration and ``tools/spicerun`` set
+``method=gear trtol=1`` for every simulation.
+
+Input pair saturation at 85 C and 3.0 V
+---------------------------------------
+
+With ff transistors, wcs passives, 85 C and 3.0 V the input_stage block bench
+shows the conducting half of the pair at a VCE of 7 mV once a differential
+input of 0.1 V or more steers the whole tail current to it
+(``tools/spicerun benches/blocks/input_stage_tb.sp fast_hot_slow_passives``).
+The load drop, which is PTAT, doubles to about 1.6 V, so the drain of the
+cascode falls below the collector voltage that the bootstrap sets and the
+cascode leaves saturation. At the three sign-off corners the smallest VCE in
+the same sweep is 0.53 V (fast_hot, 3.6 V) and 0.72 V (slow_cold, -40 C).
+In closed loop the pair is fully steered only while the output slews, and
+the function bench at that corner still settles and holds its error. A
+saturated npn13G2 draws a large base current from the source, though, so the
+headroom is to be mended before the corners close. It is listed under
+``crossed-corners`` in ``signoff/pending``.
+
 Bleed flicker noise
 -------------------
 

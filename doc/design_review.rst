@@ -137,7 +137,13 @@ Findings
        a smaller Cc with larger bias currents at ss and -40 C can take the
        phase margin to its limit unseen.
      - major
-     - Still open. The crossed runs (ss MOS with bcs passives at -40 C and
-       3.0 V, ff MOS with wcs passives at 85 C and 3.0 V, loop bench
-       included) must be made before the corners close.
-     - Listed in ``signoff/pending`` under ``crossed-corners``.
+     - Both crossings are hand-run corners (``slow_cold_fast_passives``, ss
+       with bcs passives at -40 C and 3.0 V, and ``fast_hot_slow_passives``,
+       ff with wcs passives at 85 C and 3.0 V). The phase margin at the first
+       is 67.1 deg, 7.8 deg under slow_cold, so the case holds in direction
+       but the row is met. The second shows the input pair saturating when
+       fully steered, which is not mended yet (design notes).
+     - ``tools/spicerun`` with the loop, startup and function benches and a
+       block bench of each block at both crossings. Loop: at least 102.4 dB and 67.1 deg.
+       Function: 70.0 and 92.0 uV, 6.52 and 7.61 us, VCE at most 0.860 V.
+       Still open under ``crossed-corners`` in ``signoff/pending``.

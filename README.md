@@ -45,7 +45,7 @@ All figures are from the schematic with estimated wire loads, from `signoff sim 
 | Settling to 0.1 % after 150 mV | at most 10 us (typ) | 6.76 us | 9.71 us | 4.95 us | function |
 | Largest VCE of any npn13G2 | at most 1.2 V | 0.792 V | 0.854 V | 0.734 V | function |
 
-The corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). The bias row is taken at -40 C with each corner's models and supply.
+The corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). The bias row is taken at -40 C with each corner's models and supply. Two crossed corners, ss transistors with bcs passives at -40 C and 3.0 V and ff transistors with wcs passives at 85 C and 3.0 V, are run by hand with `tools/spicerun` from `benches/corners/`, and their results are in `doc/design_review.rst` under C4.
 
 ## Waveforms
 
