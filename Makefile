@@ -43,11 +43,10 @@ blocks:
 # waveform plots of doc/plots, from hand runs at typ
 plots:
 	mkdir -p doc/plots
-	WAVES="v(out) v(inp) v(vdd)" tools/spicerun benches/startup.sp typ build/runs/plots/startup
-	$(TCLSH) tools/plot_waves.tcl startup build/runs/plots/startup/waves.txt doc/plots/startup_typ.png
-	WAVES="v(out) v(inp_source) v(mid) v(ts) v(xamp.xcore.cn)-v(xamp.xcore.tail) v(xamp.xcore.cp)-v(xamp.xcore.tail)" \
-	  tools/spicerun benches/function.sp typ build/runs/plots/function
-	$(TCLSH) tools/plot_waves.tcl function build/runs/plots/function/waves.txt doc/plots/function_typ.png
+	for plot in startup function; do \
+	  WAVES="$$($(TCLSH) tools/plot_waves.tcl vectors $$plot)" tools/spicerun benches/$$plot.sp typ build/runs/plots/$$plot || exit 1; \
+	  $(TCLSH) tools/plot_waves.tcl $$plot build/runs/plots/$$plot/waves.txt doc/plots/$${plot}_typ.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,24 +1,28 @@
 # usage: tclsh tools/plot_waves.tcl PLOT WAVES PNG
-# Draws one of the plots below from a waves.txt of tools/spicerun (WAVES=...) as a PNG, through ImageMagick.
+#        tclsh tools/plot_waves.tcl vectors PLOT
+# Draws one of the plots below from a waves.txt of tools/spicerun as a PNG, through ImageMagick.
+# The second form prints the vectors that the run must write, for WAVES=... of tools/spicerun.
 
 set plots {
     startup {
         title "Start-up at typ: follower, 10 us supply ramp, input 0.25 V above VDD/2"
         xlabel "time (us)" ylabel "V" xrange {0 30}
+        vectors {v(out) v(inp) v(vdd)}
         traces {
-            {"out" 0 1.0}
-            {"inp" 1 1.0}
-            {"vdd" 2 1.0}
+            {"out" v(out) {} 1.0}
+            {"inp" v(inp) {} 1.0}
+            {"vdd" v(vdd) {} 1.0}
         }
     }
     function {
         title "Gain-of-10 stage at typ: output and ten times the input step, about VDD/2"
         xlabel "time (us)" ylabel "V"
+        vectors {v(out) v(inp_source) v(mid) v(xamp.xcore.cn)-v(xamp.xcore.tail) v(xamp.xcore.cp)-v(xamp.xcore.tail)}
         traces {
-            {"out - vdd/2" {0 2} 1.0}
-            {"10 x (input - vdd/2)" {1 2} 10.0}
-            {"vce of pair, side N" 4 1.0}
-            {"vce of pair, side P" 5 1.0}
+            {"out - vdd/2" v(out) v(mid) 1.0}
+            {"10 x (input - vdd/2)" v(inp_source) v(mid) 10.0}
+            {"vce of pair, side N" v(xamp.xcore.cn)-v(xamp.xcore.tail) {} 1.0}
+            {"vce of pair, side P" v(xamp.xcore.cp)-v(xamp.xcore.tail) {} 1.0}
         }
     }
 }
@@ -75,6 +79,14 @@ proc ticks {low high} {
     return $values
 }
 
+if {[lindex $argv 0] eq "vectors" && [llength $argv] == 2} {
+    set name [lindex $argv 1]
+    if {![dict exists $plots $name]} {
+        usage "no plot named $name (known: [dict keys $plots])"
+    }
+    puts [dict get $plots $name vectors]
+    exit 0
+}
 lassign $argv name waves_path png_path
 if {[llength $argv] != 3} {
     usage "three arguments expected"
@@ -83,19 +95,20 @@ if {![dict exists $plots $name]} {
     usage "no plot named $name (known: [dict keys $plots])"
 }
 set plot [dict get $plots $name]
+set vectors [dict get $plot vectors]
 set rows [read_waves $waves_path]
-set width [llength [lindex $rows 0]]
+if {[llength [lindex $rows 0]] != 2 * [llength $vectors]} {
+    usage "$waves_path has [llength [lindex $rows 0]] columns, not two for each of $vectors"
+}
 
 # traces in us and V
 set series {}
 foreach trace [dict get $plot traces] {
-    lassign $trace label columns scale
-    set reference [lindex $columns 1]
-    set column [lindex $columns 0]
-    foreach index [concat $column $reference] {
-        if {2 * $index + 1 >= $width} {
-            usage "$waves_path has no vector $index for trace $label"
-        }
+    lassign $trace label vector reference_vector scale
+    set column [lsearch -exact $vectors $vector]
+    set reference [expr {$reference_vector eq "" ? "" : [lsearch -exact $vectors $reference_vector]}]
+    if {$column < 0 || $reference eq "-1"} {
+        usage "trace $label names a vector outside $vectors"
     }
     set points {}
     foreach row $rows {
