@@ -50,3 +50,18 @@ plots:
 
 clean:
 	rm -rf build
+
+# own measure of LU.b and the wide-metal spacing rules on the drawn core
+PYTHON_EXE ?= python3
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) tools/rules/measure_rules.py build/layout/input_stage.gds
+
+# drawn core, then magic's own drc on it
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/input_stage.tcl < /dev/null
+	test -s build/layout/input_stage.gds
+	$(MAGIC) layout/drc.tcl < /dev/null
