@@ -30,20 +30,15 @@ set noaskquit
 * newton from the node guesses first, then source stepping; gmin stepping never converges here
 option gminsteps=0
 option vntol=1e-9
-op
-let offset = v(inn)-v(inp)
-set offset_mid = "$&offset"
-alter vcommon dc=0.1
-op
-let offset = v(inn)-v(inp)
-set offset_up = "$&offset"
-alter vcommon dc=-0.1
-op
-let offset = v(inn)-v(inp)
-set offset_down = "$&offset"
-let moved_up = abs($offset_up - $offset_mid)
-let moved_down = abs($offset_down - $offset_mid)
+* one sweep keeps the three offsets in one vector, because a string keeps only about six digits
+* operating points agree to about 0.1 uV between solver paths, so a smaller move prints the 120 dB that this resolution bounds
+dc vcommon -0.1 0.1 0.1
+let offset = v(inn) - v(inp)
+let moved_down = abs(offset[0] - offset[1])
+let moved_up = abs(offset[2] - offset[1])
+let resolution = 1e-7
 let moved = max(moved_up, moved_down)
+let moved = max(moved, resolution)
 let cmrr_db = 20*log10(0.1/moved)
 print moved_up moved_down cmrr_db
 .endc

@@ -14,25 +14,32 @@ proc need {name} {
 
 set folder [need SIGNOFF_DIR]
 set part [need SIGNOFF_CORNER]
+set whole 1
 if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     append part "-sample$env(SIGNOFF_SEED)"
+    set whole 0
 }
 set setup [dict create \
     header [need SIGNOFF_HEADER] netlist [need SIGNOFF_NETLIST] \
     top [file normalize [file join [file dirname [info script]] .. spice intrim.sp]] \
     vdd [need SIGNOFF_VDD] folder $folder part $part \
-    trimlog [file join $folder trim.log]]
+    trimlog [file join $folder trim.log] whole $whole]
 
 if {[catch {intrim::trim::procedure $setup} result]} {
     puts stderr "trim bench: $result"
     exit 1
 }
 
-foreach code [lsort -integer [dict keys [dict get $result table]]] {
-    puts [format "code %+3d offset %+10.3f uV" $code [dict get $result table $code]]
+if {[dict exists $result table]} {
+    foreach code [lsort -integer [dict keys [dict get $result table]]] {
+        puts [format "code %+3d offset %+10.3f uV" $code [dict get $result table $code]]
+    }
 }
 foreach name {first_step_plus_uv first_step_minus_uv offset_untrimmed_uv offset_trimmed_uv
               drift_uv_per_c span_mv step_max_uv} {
-    puts [format "%s = %.6g" $name [dict get $result $name]]
+    if {[dict exists $result $name]} {
+        puts [format "%s = %.6g" $name [dict get $result $name]]
+    }
 }
 puts "best_code = [dict get $result best_code]"
+puts "codes_measured = [dict get $result codes_measured]"

@@ -165,11 +165,66 @@ test deck-load {an unknown load is rejected} -body {
     intrim::trim::table_deck h.sp n.sp t.sp 3.3 {{0 27 vdd}}
 } -returnCodes error -result {load vdd is neither mid nor vss}
 
-test deck-verify {the verify run sweeps both ways from 27 C for each load at its code} -body {
+test deck-verify {the verify run measures 27 C and sweeps from 25 C both ways for each load at its code} -body {
     set lines [split [intrim::trim::verify_deck h.sp n.sp t.sp 3.0 -17 {mid vss}] \n]
-    list [lsearch -all -inline -glob $lines "dc temp *"] [lsearch -all -inline -glob $lines "alter vret *"] \
+    list [lsearch -all -inline -regexp $lines {^(op|dc temp .*)$}] [lsearch -all -inline -glob $lines "alter vret *"] \
         [lsearch -inline -glob $lines "vts *"] [lsearch -inline -glob $lines "vtm0 *"] \
         [lindex $lines [expr {[lsearch $lines "*let vos_uv = vos_all*"] - 1}]]
-} -result {{{dc temp 27 -40 -1} {dc temp 27 85 1} {dc temp 27 -40 -1} {dc temp 27 85 1}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {  let vos_uv = -9.99e9}}
+} -result {{op {dc temp 25 -40 -5} {dc temp 25 85 5} op {dc temp 25 -40 -5} {dc temp 25 85 5}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {  let vos_uv = -9.99e9}}
+
+# code search on synthetic tables
+
+# A table that falls by step_uv a code from offset_uv at code 0, and a
+# measure command that reads it and counts the codes asked for.
+proc linear_table {offset_uv step_uv} {
+    set table [dict create]
+    for {set code -31} {$code <= 31} {incr code} {
+        dict set table $code [expr {$offset_uv - $step_uv * $code}]
+    }
+    return $table
+}
+
+proc fake_measure {table codes} {
+    incr ::asked [llength $codes]
+    set result [dict create]
+    foreach code $codes {
+        dict set result $code [dict get $table $code]
+    }
+    return $result
+}
+
+proc search_of {table} {
+    set ::asked 0
+    set found [intrim::trim::search [list fake_measure $table]]
+    return [list [intrim::trim::pick $found] [intrim::trim::pick $table] $::asked]
+}
+
+test search-positive {the search ends on the whole table's code for a positive offset} -body {
+    search_of [linear_table 1300.0 115.0]
+} -result {11 11 6}
+
+test search-negative {the search ends on the whole table's code for a negative offset} -body {
+    search_of [linear_table -2000.0 115.0]
+} -result {-17 -17 6}
+
+test search-end {an offset beyond the span ends on the last code} -body {
+    search_of [linear_table 4000.0 115.0]
+} -result {31 31 5}
+
+test search-uneven {a first step that mispredicts makes the search walk on} -body {
+    set table [linear_table 1230.0 100.0]
+    for {set code 2} {$code <= 31} {incr code} {
+        dict set table $code [expr {1130.0 - 150.0 * ($code - 1)}]
+    }
+    search_of $table
+} -result {9 9 9}
+
+test search-reversed {a reversed sign bit stops the search} -body {
+    intrim::trim::search [list fake_measure [linear_table 500.0 -115.0]]
+} -returnCodes error -result {search: the first step has the wrong sign (code +1: +115.000 uV, code -1: -115.000 uV), so the sign bit or the sides are reversed}
+
+test search-zero {a part already within half a step stays at code 0} -body {
+    search_of [linear_table 40.0 115.0]
+} -result {0 0 3}
 
 cleanupTests

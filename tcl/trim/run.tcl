@@ -76,22 +76,28 @@ proc ::intrim::trim::table_deck {header netlist top vdd points} {
 }
 
 # The verify and drift run at one code: for each load, a fresh operating
-# point at 27 C and sweeps in 1 C steps from there to -40 and to 85 C. A cold
+# point at 27 C, then sweeps in 5 C steps from a fresh point at 25 C down to
+# -40 C and up to 85 C, which pass through every drift temperature. A cold
 # operating point from scratch fails at -40 C, and the sweep needs none.
 # Every point prints the temperature that the circuit itself reports.
 proc ::intrim::trim::verify_deck {header netlist top vdd code loads} {
     variable sentinel
     set lines [fixture $header $netlist $top $vdd $code]
+    set echo "echo \"point code=$code temp=\$&temp_now load=LOAD vos_uv=\$&vos_uv\""
+    set sweep_print [list "let index = 0" "while index < length(vos_all)" \
+        "  let vos_uv = $sentinel" "  let vos_uv = vos_all\[index\]" \
+        "  let temp_now = temps_all\[index\]" "  $echo" "  let index = index + 1" "end"]
     foreach load $loads {
-        lappend lines "alter vret dc=[return_volts $load $vdd]"
-        foreach sweep {"27 -40 -1" "27 85 1"} {
-            lappend lines "destroy all" "dc temp $sweep" \
-                "let vos_all = (v(out) - v(inp)) * 1e6" "let temps_all = v(temperature)" \
-                "let index = 0" "while index < length(vos_all)" \
-                "  let vos_uv = $sentinel" "  let vos_uv = vos_all\[index\]" \
-                "  let temp_now = temps_all\[index\]" \
-                "  echo \"point code=$code temp=\$&temp_now load=$load vos_uv=\$&vos_uv\"" \
-                "  let index = index + 1" "end"
+        lappend lines "alter vret dc=[return_volts $load $vdd]" \
+            "destroy all" "let vos_uv = $sentinel" "option temp=27" "op" \
+            "let vos_uv = (v(out) - v(inp)) * 1e6" "let temp_now = v(temperature)" \
+            [string map [list LOAD $load] $echo]
+        foreach sweep {"dc temp 25 -40 -5" "dc temp 25 85 5"} {
+            lappend lines "destroy all" $sweep \
+                "let vos_all = (v(out) - v(inp)) * 1e6" "let temps_all = v(temperature)"
+            foreach line $sweep_print {
+                lappend lines [string map [list LOAD $load] $line]
+            }
         }
     }
     lappend lines ".endc" ".end"
@@ -136,43 +142,110 @@ proc ::intrim::trim::measure {setup name points} {
     return [list $log $found]
 }
 
-# production procedure
+# code search
 
-# Measures the table at 27 C, picks the code of least residual, verifies it in
-# a fresh run with both loads, and measures drift at that code in the same
-# run. Returns a dict of the figures. setup holds header, netlist, top, vdd,
-# folder, part and trimlog.
-proc ::intrim::trim::procedure {setup} {
-    variable codes
-    variable temperatures
-    variable loads
-    dict with setup {}
+# Finds the code of least residual on a table that falls by about one step a
+# code. measure is a command prefix that takes a list of codes and returns a
+# dict from code to offset in uV. The codes 0, +1 and -1 come first, so a
+# reversed sign is caught before the step is trusted. The search then starts
+# at the code that the first steps predict and walks until the best code so
+# far has both neighbours measured, so it ends on the same code as the whole
+# table wherever the table has a single minimum of residual. Returns the dict
+# of measured codes.
+proc ::intrim::trim::search {measure} {
+    set found [{*}$measure {0 1 -1}]
+    lassign [first_steps search $found] plus minus
+    set step [expr {($minus - $plus) / 2.0}]
+    set guess [expr {int(round([dict get $found 0] / $step))}]
+    set guess [expr {max(-31, min(31, $guess))}]
+    set wanted [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]
+    for {set round 0} {$round < 63} {incr round} {
+        set missing {}
+        foreach code $wanted {
+            if {$code >= -31 && $code <= 31 && ![dict exists $found $code]
+                    && $code ni $missing} {
+                lappend missing $code
+            }
+        }
+        if {![llength $missing]} {
+            return $found
+        }
+        set found [dict merge $found [{*}$measure $missing]]
+        set best [pick $found]
+        set wanted [list [expr {$best - 1}] [expr {$best + 1}]]
+    }
+    error "search: no code settled after 63 rounds"
+}
 
+# One ngspice run for a list of codes at 27 C, load mid: the offset of each.
+proc ::intrim::trim::measure_codes {setup name codes} {
     set wanted {}
     foreach code $codes {
         lappend wanted [list $code 27 mid]
     }
-    lassign [measure $setup table $wanted] table_log table_points
-    set table [table $table_log $table_points]
-    lassign [first_steps $table_log $table] plus minus
-    set best [pick $table]
+    lassign [measure $setup $name $wanted] log points
+    set result [dict create]
+    foreach code $codes {
+        dict set result $code [worst [select $points $code 27 mid]]
+    }
+    return $result
+}
+
+proc ::intrim::trim::search_run {setup codes} {
+    variable search_runs
+    incr search_runs
+    return [measure_codes $setup search$search_runs $codes]
+}
+
+# production procedure
+
+# Searches the code at 27 C, verifies it in a fresh run with both loads, and
+# measures drift at that code in the same run. With whole set, the table of
+# every code is measured as well, for the span and the largest step, and its
+# own pick must agree with the search. Returns a dict of the figures. setup
+# holds header, netlist, top, vdd, folder, part, trimlog and whole.
+proc ::intrim::trim::procedure {setup} {
+    variable codes
+    variable temperatures
+    variable loads
+    variable search_runs 0
+    dict with setup {}
+
+    set found [search [list ::intrim::trim::search_run $setup]]
+    lassign [first_steps search $found] plus minus
+    set best [pick $found]
+    set figures [dict create first_step_plus_uv $plus first_step_minus_uv $minus \
+        best_code $best offset_untrimmed_uv [dict get $found 0] \
+        codes_measured [dict size $found]]
+
+    if {$whole} {
+        set wanted {}
+        foreach code $codes {
+            lappend wanted [list $code 27 mid]
+        }
+        lassign [measure $setup table $wanted] table_log table_points
+        set table [table $table_log $table_points]
+        if {[pick $table] != $best} {
+            error [format "%s: the whole table picks code %+d where the search picked %+d" \
+                $table_log [pick $table] $best]
+        }
+        dict set figures span_mv [span_mv $table]
+        dict set figures step_max_uv [step_max_uv $table]
+        dict set figures table $table
+    }
 
     set verify_log [simulate $folder verify [verify_deck $header $netlist $top $vdd $best $loads]]
     set verify_points [read_points $verify_log]
     require $verify_log $verify_points $best $temperatures $loads
     set again [worst [select $verify_points $best 27 mid]]
-    if {abs($again - [dict get $table $best]) > 1.0} {
-        error [format "%s: the fresh run at code %+d reads %.3f uV where the table read %.3f uV" \
-            $verify_log $best $again [dict get $table $best]]
+    if {abs($again - [dict get $found $best]) > 1.0} {
+        error [format "%s: the fresh run at code %+d reads %.3f uV where the search read %.3f uV" \
+            $verify_log $best $again [dict get $found $best]]
     }
     set residual [residual_uv $verify_log $verify_points $best]
     log_part $trimlog $part $best $residual 27
 
-    return [dict create \
-        first_step_plus_uv $plus first_step_minus_uv $minus \
-        best_code $best offset_untrimmed_uv [dict get $table 0] \
-        offset_trimmed_uv $residual \
-        drift_uv_per_c [drift_uv_per_c $verify_log $verify_points $best] \
-        span_mv [span_mv $table] step_max_uv [step_max_uv $table] \
-        table $table]
+    dict set figures offset_trimmed_uv $residual
+    dict set figures drift_uv_per_c [drift_uv_per_c $verify_log $verify_points $best]
+    return $figures
 }
