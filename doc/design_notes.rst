@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and
+Each entry is a failure met while the design was built, with its cause and
 the fix that stands in the sources now.
 
 Closed-loop operating point
@@ -57,19 +57,68 @@ the sign-off configuration and ``tools/spicerun`` set
 Input pair saturation at 85 C and 3.0 V
 ---------------------------------------
 
-With ff transistors, wcs passives, 85 C and 3.0 V the input_stage block bench
-shows the conducting half of the pair at a VCE of 7 mV once a differential
-input of 0.1 V or more steers the whole tail current to it
-(``tools/spicerun benches/blocks/input_stage_tb.sp fast_hot_slow_passives``).
-The load drop, which is PTAT, doubles to about 1.6 V, so the drain of the
-cascode falls below the collector voltage that the bootstrap sets and the
-cascode leaves saturation. At the three sign-off corners the smallest VCE in
-the same sweep is 0.53 V (fast_hot, 3.6 V) and 0.72 V (slow_cold, -40 C).
-In closed loop the pair is fully steered only while the output slews, and
-the function bench at that corner still settles and holds its error. A
-saturated npn13G2 draws a large base current from the source, though, so the
-headroom is to be mended before the corners close. It is listed under
-``crossed-corners`` in ``signoff/pending``.
+With ff transistors, wcs passives, 85 C and 3.0 V the conducting half of the
+pair fell to a VCE of 7 mV once a differential input of 0.1 V or more
+steered the whole tail current to it, in the input_stage block bench and in
+the whole amplifier alike (6.7 mV in ``benches/steer.sp`` before the mend).
+The load drop is PTAT and doubles to about 1.2 V, which leaves the selected
+tap near 1.83 V. The tap switch is an hv PMOS with its body at VDD, so with
+its source that low its threshold rises and it dropped 0.84 V at 60 uA. The
+cascode drain fell to 0.99 V, below the collector voltage that the bootstrap
+sets, and first the cascode and then the pair left saturation.
+
+Each cascode drain now has a clamp, an hv NMOS from VDD (``xmclampn``,
+``xmclampp``) whose gate is the top tap of the other string. At balance that
+tap sits one load drop below VDD, so the clamp's gate-source voltage is only
+the switch and segment drop of its own side, about 0.2 V, and the clamp is
+off. Once the tail is steered into one side, the other side's top tap rises
+to VDD and the clamp holds the cascode drain about 1 V below VDD, which keeps
+the cascode saturated. The other side's clamp stays off, so the steered
+first stage keeps the sign of its output.
+
+The row ``steer_vce`` holds the least VCE of the pair, fully steered by 0.1
+and 0.5 V each way at codes +31 and -31, to 0.3 V at 3.0 V and at -40 and
+85 C at every corner. It is met with at least 0.43 V (slow_cold at 85 C)
+and 0.48 V at the crossing of ff transistors and wcs passives.
+
+Operating point of the open-loop amplifier
+------------------------------------------
+
+The first steering bench took DC sweeps of the differential input, each
+from a fresh operating point. With the clamps in, the sweep that steered the
+tail into side N at code +31 failed gmin stepping, source stepping and the
+transient fallback at ff, wcs, 85 C and 3.0 V. The bench now starts from the
+supply ramp and steps the input through its eight levels in one transient,
+as the other top-level benches do.
+
+At -40 C that transient took about 5 minutes, 144 s of it in factoring the
+whole amplifier's matrix with the sparse solver. The bench sets
+``.options klu`` and a 100 ns largest step, which brings it to about 26 s
+with the same figures to four digits.
+
+Offset spread of the input pair
+-------------------------------
+
+With 16 separate npn13G2 a side the untrimmed offset's sigma was about
+1.06 mV over two draws of 40 samples, so the trim span (3.56 mV each way)
+covered only 3.4 sigma. The pair is now 48 separate instances a side, which
+the core draws as an 8 by 12 common-centroid array, and the bootstrap
+replica is 20 separate instances that take the 10 uA bootstrap current at
+the pair's density (0.50 against 0.52 uA a device at 27 C).
+``tools/gen_trim.tcl`` types both between their markers. Over seeds 1 to 40
+at typ (the follower at code 0, one operating point each) the offset before
+trim has a sigma of 591 uV and runs from -1538 to 1186 uV.
+
+Wire loads inside the core
+--------------------------
+
+The estimated wire loads inside ``input_stage`` (tail, collectors, cascode
+gate, inputs and bias lines, 95 fF in all) were removed, because the drawn
+core's extraction brings its own wiring capacitance. The top cell keeps the
+loads between the blocks. The least phase margin moved from 71.05 to
+71.07 deg at typ, 74.42 to 74.44 deg at slow_cold and 66.47 to 66.50 deg at
+fast_hot, and the least VCE of the steering bench from 0.4538 to 0.4540 V at
+typ and not in the fourth digit at slow_cold and fast_hot.
 
 Bleed flicker noise
 -------------------

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed against the specification before any circuit was
 drawn up, by hand calculation and by reading the kit's model cards. Each
 finding below has its fix in the first cut and a bench or test that covers
-it. A second reading of the plan gave four more cases (C1 to C4), which are
-kept in the same table. Results are from the schematic with estimated wire
-loads. Bench results come from ``signoff sim signoff/intrim.toml BENCH
+it. A second reading of the plan gave four more cases (C1 to C4), and a
+review of the first cut gave F1 and F2, which are kept in the same table.
+Results are from the schematic, with the estimated wire loads between the
+blocks and none inside input_stage, whose drawn core will bring its own.
+Bench results come from ``signoff sim signoff/intrim.toml BENCH
 --corner CORNER`` and block results from ``tools/spicerun DECK CORNER``.
 
 Findings
@@ -30,10 +32,10 @@ Findings
        so VCE follows one VBE. A bleed of about 1 uA on each cascode keeps a
        starved cascode on.
      - The function bench prints the largest VCE of every npn13G2 over the
-       ramp and the staircase (vce_max): 0.792 V at typ and 0.734 V at
-       fast_hot. The block bench ``benches/blocks/input_stage_tb.sp`` sweeps
+       ramp and the staircase (vce_max): 0.761 V at typ, 0.838 V at
+       slow_cold and 0.695 V at fast_hot. The block bench ``benches/blocks/input_stage_tb.sp`` sweeps
        the differential input 0.5 V each way and prints each side's largest
-       VCE. At fast_hot (``tools/spicerun benches/blocks/input_stage_tb.sp fast_hot``) the largest VCE of either side is 0.740 V.
+       VCE. At fast_hot (``tools/spicerun benches/blocks/input_stage_tb.sp fast_hot``) the largest VCE of either side is 0.701 V and the least 0.499 V.
    * - R2
      - With GBW and Cc fixed, the second stage's transconductance is small,
        so the PMOS mirror's flicker noise reaches the input multiplied by
@@ -42,9 +44,9 @@ Findings
      - blocker
      - The mirror is degenerated with rppd, the second stage runs near 5 uA a
        side, and Cc is 25 pF for a GBW near 2.5 MHz.
-     - The noise bench prints each device's share: 7.35 nV/rtHz at typ.
+     - The noise bench prints each device's share: 7.32 nV/rtHz at typ.
        ``benches/blocks/second_stage_tb.sp`` at typ reads the mirror pole at
-       10.9 MHz and a mirror gm R of 2.6. The noise bench gives 6.83 nV/rtHz at slow_cold and 7.70 nV/rtHz at fast_hot, where the pair gives 4.43, the mirror and its degeneration 4.5 together, and the second-stage pair and its degeneration 3.6 together.
+       10.9 MHz and a mirror gm R of 2.6. The noise bench gives 6.79 nV/rtHz at slow_cold and 7.67 nV/rtHz at fast_hot, where the pair gives 4.40, the mirror and its degeneration 4.5 together, and the second-stage pair and its degeneration 3.6 together.
    * - R3
      - A five-level switch tree a side puts about 1 pF on the first-stage
        load node, and the phase margin at code +31 and fast_hot falls to 43
@@ -53,7 +55,7 @@ Findings
      - One PMOS switch per tap, 2 um wide, driven one-hot by a 2 + 3 bit
        predecode and a NOR2 per tap.
      - The loop bench at codes 0 and +31 with either load return: phase
-       margin 71.6 to 74.9 degrees at typ, 74.9 to 78.5 at slow_cold and 67.1 to 70.2 at fast_hot, with the least margin at code +31 in every corner. The input stage's block bench reads 0.73 pF on the load node at fast_hot, above the plan's 0.6 pF, and puts its pole at 10.6 MHz.
+       margin 71.1 to 74.3 degrees at typ, 74.4 to 78.0 at slow_cold and 66.5 to 69.6 at fast_hot, with the least margin at code +31 in every corner. The input stage's block bench read 0.73 pF on the load node at fast_hot in the first cut, above the plan's 0.6 pF, and put its pole at 10.6 MHz. With 48 pair devices a side and the drain clamps it reads 0.77 pF and 9.1 MHz at typ.
    * - R4
      - The sign of the code hung on wiring that the plan left open. A
        reversed sign still trims every sample in an exhaustive search, and
@@ -92,7 +94,7 @@ Findings
      - minor
      - The table was recomputed with VCE equal to VBE and a PTAT load drop.
      - ``benches/blocks/input_stage_tb.sp`` prints each device's VCE and the
-       cascodes' VDS at codes 0 and 31. With the fast_hot models the pair's VCE is 0.768 V at -40 C and 0.601 V at 85 C, the cascodes keep at least 1.09 V of VDS, and the bootstrap source keeps 0.54 V of margin.
+       cascodes' VDS at codes 0 and 31. With the fast_hot models the pair's VCE is 0.743 V at -40 C and 0.562 V at 85 C, the cascodes keep at least 1.09 V of VDS, and the bootstrap source keeps 0.55 V of margin.
    * - R8
      - Trim is a 27 C operation, and a trim bench run at the corner's
        temperature would fail span and step for no fault.
@@ -140,10 +142,49 @@ Findings
      - Both crossings are hand-run corners (``slow_cold_fast_passives``, ss
        with bcs passives at -40 C and 3.0 V, and ``fast_hot_slow_passives``,
        ff with wcs passives at 85 C and 3.0 V). The phase margin at the first
-       is 67.1 deg, 7.8 deg under slow_cold, so the case holds in direction
-       but the row is met. The second shows the input pair saturating when
-       fully steered, which is not mended yet (design notes).
-     - ``tools/spicerun`` with the loop, startup and function benches and a
-       block bench of each block at both crossings. Loop: at least 102.4 dB and 67.1 deg.
-       Function: 70.0 and 92.0 uV, 6.52 and 7.61 us, VCE at most 0.860 V.
-       Still open under ``crossed-corners`` in ``signoff/pending``.
+       is 66.5 deg, 7.9 deg under slow_cold, so the case holds in direction
+       but the row is met. The second showed the input pair saturating when
+       fully steered, which the drain clamps of F1 mend.
+     - ``tools/spicerun DECK slow_cold_fast_passives`` and
+       ``tools/spicerun DECK fast_hot_slow_passives``, first and second
+       crossing in that order. ``benches/steer.sp``: least VCE 0.693 and
+       0.476 V. ``benches/loop.sp``: at least 102.5 and 102.7 dB, at least
+       66.5 and 74.7 deg. ``benches/startup.sp``: 11.8 and 10.0 us.
+       ``benches/function.sp``: 72.1 and 94.7 uV, 6.50 and 7.59 us, VCE at
+       most 0.836 and 0.678 V. ``benches/blocks/input_stage_tb.sp``: least
+       VCE over the sweep 0.700 and 0.476 V, step 115.4 and 114.5 uV, span
+       3.575 and 3.550 mV, load node 746 and 796 fF.
+       ``benches/blocks/ptat_ref_tb.sp``: unit current 4.37 uA at -40 C and
+       5.54 uA at 85 C. ``benches/blocks/trim_switches_tb.sp``: one low gate
+       a side at all 63 codes at both. ``benches/blocks/second_stage_tb.sp``:
+       mirror gm R 2.40 and 2.69, gain 50.1 and 50.7 dB.
+       ``benches/blocks/two_stage_tb.sp``: phase margin 71.2 and 79.6 deg.
+       Steer and the loop at the first crossing ran without the core's wire
+       loads, the rest with them (their removal moved the loop by 0.03 deg).
+       The crossings are not corners of the sign-off run.
+   * - F1
+     - Once 0.1 V or more of differential input steers the whole tail into
+       one half of the pair, its load drop doubles, and at 85 C and 3.0 V
+       the tap switch, with its body at VDD, drops 0.84 V more. The cascode
+       drain falls to 0.99 V and the conducting half saturates (VCE 7 mV
+       with ff transistors and wcs passives), drawing a large base current.
+     - major
+     - A clamp on each cascode drain, an hv NMOS from VDD whose gate is the
+       top tap of the other string. It is off at balance (gate-source
+       voltage about 0.2 V) and holds the drain about 1 V below VDD once the
+       other side's current has gone. This adds two devices to the core and
+       changes its architecture.
+     - ``benches/steer.sp``, row steer_vce (at least 0.3 V at 3.0 V, -40 and
+       85 C, every corner): least VCE 0.454 V at typ, 0.434 V at slow_cold
+       and 0.468 V at fast_hot, all at 85 C. The fault
+       ``clamp_own_string`` ties each clamp's gate to its own string and
+       must fail the row.
+   * - F2
+     - With 16 separate npn13G2 a side the untrimmed offset's sigma is about
+       1.06 mV, and the trim span of 3.56 mV covers only 3.4 sigma.
+     - major
+     - 48 separate npn13G2 a side, drawn as an 8 by 12 common-centroid
+       array, and 20 separate replica devices at the pair's density.
+     - A follower at code 0 over seeds 1 to 40 at typ gives a sigma of
+       591 uV (``SEED=N tools/spicerun``, one operating point each). The
+       trim bench's 40 samples give the figure of record.

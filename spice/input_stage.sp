@@ -4,9 +4,36 @@
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31
 
-* input pair, side n
-* sixteen separate devices a side average the kit's area mismatch drawn per instance
-* self-heating is off (selft=0) because a device dissipates about 1 uW at 1.56 uA and the thermal model stalls runs at zero current or in the cold
+* tail, ten units for the pair
+xmtail tail nbias vss vss sg13_hv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+
+* cascodes, 13 fingers at 2 uA carry 25 uA plus the bleed
+* the short channel keeps vgs, and with it the bootstrap node, low for the headroom of the bootstrap source
+xmcn dn gate cn vss sg13_hv_nmos w=26u l=0.5u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
+xmcp dp gate cp vss sg13_hv_nmos w=26u l=0.5u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
+
+* bleeds, the tail's W/L over 50 for about 1 uA of PTAT current
+* 4u/20u rather than 0.4u/2u: the same current with 100 times the gate area, so their flicker noise at 1 kHz falls from 7.3 to 0.7 nV/rtHz at the input
+xmbn cn nbias vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbp cp nbias vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* drain clamps, gate on the top tap of the other string
+* off at balance, where the gate sits only the switch and segment drop above the drain; once the other side
+* carries no current its tap rises to vdd, and 4u/1u then holds the drain near vdd - 1.2 V with the whole tail
+xmclampn vdd tp0 dn vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmclampp vdd tn0 dp vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* cascode bootstrap, two units
+* the replica runs at the cascode's finger density, and its npn13G2 below run at the pair's density, so the pair's vce is one vbe
+xmboot gate pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmrep gate gate replica vss sg13_hv_nmos w=10u l=0.5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+
+* the bootstrap current returns through the tail node, so a sink of its own keeps 50 uA in the pair
+xmtailrep tail nbias vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* input pair and bootstrap replica, written by tools/gen_trim.tcl
+* self-heating is off (selft=0): a device dissipates under 1 uW, and the thermal model stalls runs at zero current or in the cold
+* side n
 xqn0 cn inn tail vss npn13G2 Nx=1 selft=0
 xqn1 cn inn tail vss npn13G2 Nx=1 selft=0
 xqn2 cn inn tail vss npn13G2 Nx=1 selft=0
@@ -23,8 +50,39 @@ xqn12 cn inn tail vss npn13G2 Nx=1 selft=0
 xqn13 cn inn tail vss npn13G2 Nx=1 selft=0
 xqn14 cn inn tail vss npn13G2 Nx=1 selft=0
 xqn15 cn inn tail vss npn13G2 Nx=1 selft=0
-
-* input pair, side p
+xqn16 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn17 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn18 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn19 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn20 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn21 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn22 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn23 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn24 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn25 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn26 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn27 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn28 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn29 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn30 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn31 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn32 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn33 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn34 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn35 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn36 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn37 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn38 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn39 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn40 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn41 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn42 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn43 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn44 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn45 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn46 cn inn tail vss npn13G2 Nx=1 selft=0
+xqn47 cn inn tail vss npn13G2 Nx=1 selft=0
+* side p
 xqp0 cp inp tail vss npn13G2 Nx=1 selft=0
 xqp1 cp inp tail vss npn13G2 Nx=1 selft=0
 xqp2 cp inp tail vss npn13G2 Nx=1 selft=0
@@ -41,43 +99,60 @@ xqp12 cp inp tail vss npn13G2 Nx=1 selft=0
 xqp13 cp inp tail vss npn13G2 Nx=1 selft=0
 xqp14 cp inp tail vss npn13G2 Nx=1 selft=0
 xqp15 cp inp tail vss npn13G2 Nx=1 selft=0
-
-* tail, ten units for the pair
-xmtail tail nbias vss vss sg13_hv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-
-* cascodes, 13 fingers at 2 uA carry 25 uA plus the bleed
-* the short channel keeps vgs, and with it the bootstrap node, low for the headroom of the bootstrap source
-xmcn dn gate cn vss sg13_hv_nmos w=26u l=0.5u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
-xmcp dp gate cp vss sg13_hv_nmos w=26u l=0.5u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
-
-* bleeds, the tail's W/L over 50 for about 1 uA of PTAT current
-* 4u/20u rather than 0.4u/2u: the same current with 100 times the gate area, so their flicker noise at 1 kHz falls from 7.3 to 0.7 nV/rtHz at the input
-xmbn cn nbias vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmbp cp nbias vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* cascode bootstrap, two units
-* the replica runs at the cascode finger density and six npn13G2 near the pair's density, so the pair's vce is one vbe
-xmboot gate pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmrep gate gate replica vss sg13_hv_nmos w=10u l=0.5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xqp16 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp17 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp18 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp19 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp20 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp21 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp22 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp23 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp24 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp25 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp26 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp27 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp28 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp29 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp30 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp31 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp32 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp33 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp34 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp35 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp36 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp37 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp38 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp39 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp40 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp41 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp42 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp43 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp44 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp45 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp46 cp inp tail vss npn13G2 Nx=1 selft=0
+xqp47 cp inp tail vss npn13G2 Nx=1 selft=0
+* replica
 xqrep0 replica replica tail vss npn13G2 Nx=1 selft=0
 xqrep1 replica replica tail vss npn13G2 Nx=1 selft=0
 xqrep2 replica replica tail vss npn13G2 Nx=1 selft=0
 xqrep3 replica replica tail vss npn13G2 Nx=1 selft=0
 xqrep4 replica replica tail vss npn13G2 Nx=1 selft=0
 xqrep5 replica replica tail vss npn13G2 Nx=1 selft=0
-
-* the bootstrap current returns through the tail node, so a sink of its own keeps 50 uA in the pair
-xmtailrep tail nbias vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-
-* wire loads
-xcwtail tail vss cparasitic c=20f
-xcwcn cn vss cparasitic c=15f
-xcwcp cp vss cparasitic c=15f
-xcwgate gate vss cparasitic c=10f
-xcwinn inn vss cparasitic c=10f
-xcwinp inp vss cparasitic c=10f
-xcwnbias nbias vss cparasitic c=10f
-xcwpbias pbias vss cparasitic c=5f
+xqrep6 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep7 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep8 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep9 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep10 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep11 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep12 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep13 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep14 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep15 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep16 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep17 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep18 replica replica tail vss npn13G2 Nx=1 selft=0
+xqrep19 replica replica tail vss npn13G2 Nx=1 selft=0
+* end of input pair and bootstrap replica
 
 * trim strings, written by tools/gen_trim.tcl
 * side n, segment k is RT * 0.00417 * (1 + 0.00417)^k

@@ -18,6 +18,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set template [file join $root spice input_stage.sp]
 set begin_marker "* trim strings, written by tools/gen_trim.tcl"
 set end_marker "* end of trim strings"
+set pair_begin "* input pair and bootstrap replica, written by tools/gen_trim.tcl"
+set pair_end "* end of input pair and bootstrap replica"
+
+# input pair and replica
+# The kit draws one area mismatch for every npn13G2 instance, so the pair is 48 separate
+# instances a side, drawn as an 8 by 12 common-centroid array. The replica's 20 instances
+# take the 10 uA bootstrap current at the pair's density (25 uA over 48 at 27 C).
+set pair_devices 48
+set replica_devices 20
 
 # string values
 # Each step moves the offset by VT * ln(1 + d) * 1.018 * (1 + Ib / Ic): the pair's emission
@@ -103,6 +112,27 @@ foreach side {n p} {
     lappend block {*}[string_lines $side]
 }
 set stage [concat [lrange $source 0 $first] $block [lrange $source $last end]]
+
+# renew the pair and the replica
+set first [lsearch -exact $stage $pair_begin]
+set last [lsearch -exact $stage $pair_end]
+if {$first < 0 || $last < $first} {
+    puts stderr "gen_trim: $template needs the lines \"$pair_begin\" and \"$pair_end\" in that order"
+    exit 1
+}
+set devices {}
+lappend devices "* self-heating is off (selft=0): a device dissipates under 1 uW, and the thermal model stalls runs at zero current or in the cold"
+foreach {side base} {n inn p inp} {
+    lappend devices "* side $side"
+    for {set i 0} {$i < $pair_devices} {incr i} {
+        lappend devices "xq$side$i c$side $base tail vss npn13G2 Nx=1 selft=0"
+    }
+}
+lappend devices "* replica"
+for {set i 0} {$i < $replica_devices} {incr i} {
+    lappend devices "xqrep$i replica replica tail vss npn13G2 Nx=1 selft=0"
+}
+set stage [concat [lrange $stage 0 $first] $devices [lrange $stage $last end]]
 
 # switch network devices, sizes in um
 set logic_n 0.5
