@@ -23,7 +23,7 @@ set noaskquit
 * the currents are averaged once it has settled.
 * gear with a tighter reltol keeps the hv models and the npn13G2 from stalling
 option reltol=1e-4
-tran 20n 100u
+tran 100n 100u
 meas tran bias_p avg i(vinp) from=60u to=100u
 meas tran bias_n avg i(vsense_n) from=60u to=100u
 let ib_na = max(abs(bias_p), abs(bias_n))*1e9

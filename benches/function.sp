@@ -42,7 +42,7 @@ rtm0 bits_drive tm0 1k
 set noaskquit
 * gear with a tighter reltol keeps the hv models and the npn13G2 from stalling
 option reltol=1e-4
-tran 20n 150u
+tran 100n 150u
 
 * static error at the end of each level, input-referred
 let gain = 10
