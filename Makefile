@@ -4,7 +4,7 @@ CONFIG := signoff/intrim.toml
 TCLSH ?= tclsh
 CORNER ?= typ
 
-.PHONY: all generate nodeset check-generated cases test tcltest signoff function blocks plots clean
+.PHONY: all extract generate nodeset check-generated cases test tcltest signoff function blocks plots clean
 
 all: check-generated function
 
@@ -29,9 +29,10 @@ tcltest:
 	$(TCLSH) tests/all.tcl
 
 signoff:
+	$(SIGNOFF) run signoff/input_stage.toml
 	$(SIGNOFF) run $(CONFIG)
 
-test: check-generated tcltest signoff
+test: check-generated tcltest layout extract rules signoff
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
@@ -65,3 +66,9 @@ layout:
 	$(MAGIC) layout/input_stage.tcl < /dev/null
 	test -s build/layout/input_stage.gds
 	$(MAGIC) layout/drc.tcl < /dev/null
+
+# extracted core for both sign-off configurations: Magic's netlist, with the schematic's selft=0
+# on every npn13G2
+extract: layout
+	$(SIGNOFF) extract -D core_netlist= signoff/input_stage.toml input_stage --to build/layout/magic
+	$(TCLSH) tools/selft.tcl build/layout/magic/input_stage.spice build/layout/input_stage.extracted.spice

@@ -8,7 +8,7 @@ xms out nbias vss vss sg13_hv_nmos w=100u l=2u ng=50 as=19.6p ad=19p ps=123.6u p
 xcc1 out2 cz cap_cmim w=75u l=75u ; three plates at the MIM.g limit give 25.3 pF
 xcc2 out2 cz cap_cmim w=75u l=75u
 xcc3 out2 cz cap_cmim w=75u l=75u
-xrz cz out vss rppd w=2u l=11u ; 1.46k, about 3.5 times 1/gm of xmo, puts the zero in the left half plane near 6 MHz
+xrz cz out vss rppd w=2u l=23u ; 3.0k puts the left-half-plane zero near 2.4 MHz, under the first-stage pole of the drawn core (about 4 MHz), whose lag it cancels
 
 * wire loads
 * the cz load includes the bottom plates of the mim capacitors to substrate

@@ -1,0 +1,7 @@
+* input_stage, extracted by Magic
+.subckt input_stage vdd vss inp inn cn cp tail
+X0 cn inn tail vss npn13g2 nx=1
+X1 cp inp tail vss npn13g2 nx=1
+X2 cn vss tail vss sg13_hv_nmos w=2u l=0.5u
+Cw0 cn vss 1.5e-15
+.ends
