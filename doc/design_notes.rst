@@ -153,3 +153,99 @@ Concurrent sign-off runs
 
 Two ``signoff sim`` runs of the same bench in one output folder stop on the
 folder's lock. Runs that go side by side each get their own ``--out`` folder.
+
+Load pole of the drawn core
+---------------------------
+
+With the extracted core the first-stage load pole at code +31 fell from
+6.0 MHz on the schematic to 3.9 MHz at typ (``benches/load_pole.sp``). Every
+tap of a string carries about 11 fF of wiring and string capacitance, and at
+the low resistance of the segments all 32 taps of a side load the sense node
+together, about 0.4 pF on top of the second stage's gates. The phase margin
+at code +31 fell to 56.6 deg at typ and 51.9 deg at fast_hot, under the
+specification's 55 deg. Rz was 1.46 kOhm, which put the left-half-plane zero
+near 6 MHz. It is now 3.0 kOhm (``xrz``, w = 2 um, l = 23 um), which puts the
+zero near 2.4 MHz, under the load pole, and the least margin of the loop
+bench on the extracted core is 75.4 deg at typ, 80.1 deg at slow_cold and
+70.1 deg at fast_hot. A value of 2.3 kOhm left 63.1 deg at fast_hot.
+
+Self-heating in the extracted core
+----------------------------------
+
+Magic's netlist gives every npn13G2 the kit's default ``selft=1``, where the
+schematic has ``selft=0``. The first run of the pole bench on it failed its
+operating point after 6 minutes, source stepping and the transient fallback
+included, because the thermal nodes of the 24 dummy devices, at zero
+current, and of the pair stall the solver. ``make extract`` now writes
+``build/layout/input_stage.extracted.spice`` from Magic's netlist with
+``selft=0`` on every npn13G2 (``tools/selft.tcl``), and both sign-off
+configurations simulate that file. Every device of the core dissipates under
+2 uW.
+
+Trim bench run time
+-------------------
+
+The trim bench took about 2.6 CPU minutes a sample, most of it in 63
+operating points, each from a cold start by source stepping, and in the
+drift sweeps in 1 C steps. A DC sweep over the code, with the pins decoded
+from the swept source, needed source stepping or the transient fallback at
+almost every code, because a code change flips whole groups of decoder
+gates, and it took longer than the operating points. A step from the 27 C
+solution straight to -40 C failed source stepping and the transient
+fallback in one sample.
+
+The production procedure now searches the code: it measures codes 0, +1 and
+-1, takes the code that the first steps predict, and walks until the best
+code has both neighbours measured, 4 to 6 operating points in all. The whole
+table of 63 codes is measured only for the nominal part of each corner, for
+the span and the largest step, and its own pick must agree with the search.
+The drift sweeps run in 5 C steps from a fresh point at 25 C, which pass
+through every drift temperature, with a fresh point at 27 C for the
+residual. A sample now takes about 35 s.
+
+CMRR of a sample that barely moves
+----------------------------------
+
+The cmrr bench passed its offsets through strings, which keep about six
+digits, so a sample whose offset moved by less than a few nanovolts read a
+move of exactly zero and the bench stopped on a division by zero. The three
+offsets now come from one DC sweep of the common mode and stay in one
+vector. Operating points of the same circuit reached by different solver
+paths agree to about 0.1 uV, so a smaller move prints the 120 dB that this
+resolution bounds.
+
+Time step of the transient benches
+----------------------------------
+
+The transient benches ran with a 20 ns print step, which is also ngspice's
+largest internal step, so the function bench took 10.3 CPU minutes at
+slow_cold and the startup and bias benches 8.1 and 5.6 minutes. A 100 ns
+step keeps the 100 ns edges, which are breakpoints, and moves the figures by
+at most 16 ns of settling time and 0.3 mV of the largest VCE, at about half
+the CPU time or less.
+
+Layout of the core
+------------------
+
+The first placements of ``layout/input_stage.tcl`` met these faults:
+
+- Supply stubs of the resistor block and of the MOS row shared one channel,
+  and a vdd stub met a vss stub. The MOS supplies now drop to rails of their
+  own below the row, and the script stops if two Metal4 stubs meet.
+- Via pads of 0.36 um broke the minimum area of Metal2 and Metal3
+  (0.13 against 0.144 um2). The pads are 0.4 um.
+- Magic writes no EXTBlock on rppd. The script places a marker on every
+  resistor, 0.02 um larger than the resistor on each side, because markers
+  of the resistor's own size failed Rppd.d.
+- The Metal1 short across a dummy npn13G2 left a 0.15 um notch beside the
+  collector stub (M1.b). The short now covers the stub's width.
+- The kit's npn13G2 cell encloses its collector and base contact bars by
+  only 0.04 um (CntB.h1 in Magic), and its substrate ring has no contacts
+  (LU.d). Metal1 is widened over both bars, and every ring gets contacts
+  bridged in Metal1 to the substrate ring around the array.
+- Mirroring the right half of the MOS row reversed the finger order and
+  shrank the single-finger straps below their minimum. The straps run from
+  the smallest to the largest finger position.
+- With a fixed track order, cn and cp extracted at 237 and 279 fF, and inn
+  and inp at 262 and 194 fF. The two sides now swap tracks from channel to
+  channel, which brings them to 261 and 254 fF, and 274 and 273 fF.
