@@ -61,11 +61,13 @@ rules:
 # drawn core, then magic's own drc on it
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
+# magic's own output goes to build/layout/magic.log, and its last lines show on a failure
 layout:
 	mkdir -p build/layout
-	$(MAGIC) layout/input_stage.tcl < /dev/null
-	test -s build/layout/input_stage.gds
-	$(MAGIC) layout/drc.tcl < /dev/null
+	$(MAGIC) layout/input_stage.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	test -s build/layout/input_stage.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(MAGIC) layout/drc.tcl < /dev/null > build/layout/drc.log 2>&1 || { tail -n 20 build/layout/drc.log; exit 1; }
+	grep 'magic drc' build/layout/drc.log
 
 # extracted core for both sign-off configurations: Magic's netlist, with the schematic's selft=0
 # on every npn13G2
