@@ -90,36 +90,32 @@ proc write_lines {path lines} {
     file rename -force $path.new $path
 }
 
+# The lines between a begin and an end marker replaced by block; path is for
+# the message only.
+proc splice {lines begin end block path} {
+    set first [lsearch -exact $lines $begin]
+    set last [lsearch -exact $lines $end]
+    if {$first < 0 || $last < $first} {
+        puts stderr "gen_trim: $path needs the lines \"$begin\" and \"$end\" in that order"
+        exit 1
+    }
+    return [concat [lrange $lines 0 $first] $block [lrange $lines $last end]]
+}
+
 # renew the strings of the input stage
 if {![file readable $template]} {
     puts stderr "gen_trim: cannot read $template"
     exit 1
 }
 set source [read_lines $template]
-set first [lsearch -exact $source $begin_marker]
-set last [lsearch -exact $source $end_marker]
-if {$first < 0} {
-    puts stderr "gen_trim: $template has no line \"$begin_marker\""
-    exit 1
-}
-if {$last < 0 || $last < $first} {
-    puts stderr "gen_trim: $template has no line \"$end_marker\" after \"$begin_marker\""
-    exit 1
-}
 set block {}
 foreach side {n p} {
     lappend block "* side $side, segment k is RT * $ratio_step * (1 + $ratio_step)^k"
     lappend block {*}[string_lines $side]
 }
-set stage [concat [lrange $source 0 $first] $block [lrange $source $last end]]
+set stage [splice $source $begin_marker $end_marker $block $template]
 
 # renew the pair and the replica
-set first [lsearch -exact $stage $pair_begin]
-set last [lsearch -exact $stage $pair_end]
-if {$first < 0 || $last < $first} {
-    puts stderr "gen_trim: $template needs the lines \"$pair_begin\" and \"$pair_end\" in that order"
-    exit 1
-}
 set devices {}
 lappend devices "* self-heating is off (selft=0): a device dissipates under 1 uW, and the thermal model stalls runs at zero current or in the cold"
 foreach {side base} {n inn p inp} {
@@ -132,7 +128,7 @@ lappend devices "* replica"
 for {set i 0} {$i < $replica_devices} {incr i} {
     lappend devices "xqrep$i replica replica tail vss npn13G2 Nx=1 selft=0"
 }
-set stage [concat [lrange $stage 0 $first] $devices [lrange $stage $last end]]
+set stage [splice $stage $pair_begin $pair_end $devices $template]
 
 # switch network devices, sizes in um
 set logic_n 0.5
@@ -284,12 +280,6 @@ if {![file readable $top_template]} {
     exit 1
 }
 set top_source [read_lines $top_template]
-set first [lsearch -exact $top_source $wire_begin]
-set last [lsearch -exact $top_source $wire_end]
-if {$first < 0 || $last < $first} {
-    puts stderr "gen_trim: $top_template needs the lines \"$wire_begin\" and \"$wire_end\" in that order"
-    exit 1
-}
 set wires {}
 lappend wires "* 5 fF each, about 50 um of metal 2 from a tap to its switch; tn31 and tp31 carry the sense wires above"
 foreach side {n p} {
@@ -297,7 +287,7 @@ foreach side {n p} {
         lappend wires "xwire_t$side$k t$side$k vss cparasitic c=5f"
     }
 }
-set top [concat [lrange $top_source 0 $first] $wires [lrange $top_source $last end]]
+set top [splice $top_source $wire_begin $wire_end $wires $top_template]
 
 write_lines [file join $outdir input_stage.sp] $stage
 write_lines [file join $outdir intrim.sp] $top
