@@ -41,11 +41,11 @@ function:
 blocks:
 	for deck in benches/blocks/*_tb.sp; do tools/spicerun $$deck $(CORNER) || exit 1; done
 
-# waveform plots of doc/plots, from hand runs at typ
-plots:
+# waveform plots of doc/plots, from hand runs at typ on the extracted core
+plots: extract
 	mkdir -p doc/plots
 	for plot in startup function; do \
-	  WAVES="$$($(TCLSH) tools/plot_waves.tcl vectors $$plot)" tools/spicerun benches/$$plot.sp typ build/runs/plots/$$plot || exit 1; \
+	  CORE=extracted WAVES="$$($(TCLSH) tools/plot_waves.tcl vectors $$plot)" tools/spicerun benches/$$plot.sp typ build/runs/plots/$$plot || exit 1; \
 	  $(TCLSH) tools/plot_waves.tcl $$plot build/runs/plots/$$plot/waves.txt doc/plots/$${plot}_typ.png || exit 1; \
 	done
 

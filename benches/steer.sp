@@ -37,14 +37,17 @@ option reltol=1e-4
 tran 100n 58u
 
 * each code loads one side with its whole string, the worst case for that side
-* once the input steers the tail into it; every level is read over its last 2 us
+* once the input steers the tail into it; every level is read whole, from 2 us
+* after the ramp on, so the input steps and the code change at 34 us count too
 * a measure that fails leaves -1, which fails the row
 let vce_n = v(xamp.xcore.cn) - v(xamp.xcore.tail)
 let vce_p = v(xamp.xcore.cp) - v(xamp.xcore.tail)
 let vce_min_v = 10
+let level_start = 12
 foreach level_end 16 22 28 34 40 46 52 58
-  let window_start = ($level_end - 2) * 1e-6
+  let window_start = level_start * 1e-6
   let window_end = $level_end * 1e-6
+  let level_start = $level_end
   let level_n = -1
   let level_p = -1
   meas tran level_n min vce_n from=$&window_start to=$&window_end

@@ -72,7 +72,7 @@ Each cascode drain now has a clamp, an hv NMOS from VDD (``xmclampn``,
 tap sits one load drop below VDD, so the clamp's gate-source voltage is only
 the switch and segment drop of its own side, about 0.2 V, and the clamp is
 off. Once the tail is steered into one side, the other side's top tap rises
-to VDD and the clamp holds the cascode drain about 1 V below VDD, which keeps
+to VDD and the clamp holds the cascode drain 1.2 V below VDD, which keeps
 the cascode saturated. The other side's clamp stays off, so the steered
 first stage keeps the sign of its output.
 

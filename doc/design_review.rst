@@ -3,13 +3,13 @@ Design review
 
 The plan was reviewed against the specification before any circuit was
 drawn up, by hand calculation and by reading the kit's model cards. Each
-finding below has its fix in the first cut and a bench or test that covers
-it. A second reading of the plan gave four more cases (C1 to C4), and a
-review of the first cut gave F1 and F2, which are kept in the same table.
-Results are from the schematic, with the estimated wire loads between the
-blocks and none inside input_stage, whose drawn core will bring its own.
-Bench results come from ``signoff sim signoff/intrim.toml BENCH
---corner CORNER`` and block results from ``tools/spicerun DECK CORNER``.
+finding below has its fix in the design and a bench or test that covers it.
+A second reading of the plan gave four more cases (C1 to C4), and a review
+of the first cut gave F1 to F4, which are kept in the same table. Results
+of R1 to R9 are from the first cut's schematic. Later results say whether
+they come from the schematic or from the extracted core. Bench results come
+from ``signoff sim signoff/intrim.toml BENCH --corner CORNER`` and block
+results from ``tools/spicerun DECK CORNER``.
 
 Findings
 --------
@@ -110,14 +110,29 @@ Findings
      - ``spice/output_stage.sp``. The DRC check applies once the output stage
        is drawn, which it is not yet.
    * - C1
-     - Every bench simulates the schematic input stage, so a load-node
-       capacitance that the drawn strings and tap wires double would take
-       about 10 degrees of phase margin that no row shows.
+     - Every bench simulated the schematic input stage, so a load-node
+       capacitance that the drawn strings and tap wires add would take phase
+       margin that no row shows.
      - major
-     - Not built yet. Once the core is drawn, ``spice/intrim.sp`` must use
-       its extracted netlist, with device mismatch kept, in every binding
-       row, and those rows stay pending until then.
-     - Listed in ``signoff/pending`` under ``extracted-core``.
+     - The core is drawn, and every bench of ``signoff/intrim.toml``
+       simulates its extracted netlist (``make extract``). The extraction
+       moved the load pole at code +31 from 6.0 to 3.9 MHz at typ and the
+       least phase margin to 51.9 deg at fast_hot, so Rz was raised to
+       3.0 kOhm, whose zero near 2.4 MHz cancels most of the pole's lag
+       (design notes). The row load_pole of ``signoff/input_stage.toml``
+       holds the pole at 3 MHz or more, where it would cost 10 deg more at
+       fast_hot than now and leave 60 deg.
+     - ``benches/load_pole.sp`` on the extracted core with the other blocks
+       as schematics: 3.50 MHz at slow_cold to 4.29 MHz at fast_hot
+       (``signoff run signoff/input_stage.toml``, item load_pole/schematic).
+       Mismatch survives the extraction: the offset before trim over the 40
+       samples of the trim bench at typ has a sigma of MISMATCH_EXT on the
+       extracted core and 609 uV on the schematic (38 samples,
+       ``signoff sim signoff/intrim.toml trim --corner typ --schematic``).
+       The two draws differ because ngspice draws mismatch in netlist order,
+       so they are two independent draws of the same spread. Every npn13G2
+       and every segment is its own device in the extracted netlist (140
+       npn13G2, 76 rppd).
    * - C2
      - The return of the 10 kOhm load was not stated. A load to VSS adds
        tens of microvolts of offset through the output stage and lowers out2.
@@ -171,7 +186,7 @@ Findings
      - major
      - A clamp on each cascode drain, an hv NMOS from VDD whose gate is the
        top tap of the other string. It is off at balance (gate-source
-       voltage about 0.2 V) and holds the drain about 1 V below VDD once the
+       voltage about 0.2 V) and holds the drain 1.2 V below VDD once the
        other side's current has gone. This adds two devices to the core and
        changes its architecture.
      - ``benches/steer.sp``, row steer_vce (at least 0.3 V at 3.0 V, -40 and
@@ -185,6 +200,61 @@ Findings
      - major
      - 48 separate npn13G2 a side, drawn as an 8 by 12 common-centroid
        array, and 20 separate replica devices at the pair's density.
-     - A follower at code 0 over seeds 1 to 40 at typ gives a sigma of
-       591 uV (``SEED=N tools/spicerun``, one operating point each). The
-       trim bench's 40 samples give the figure of record.
+     - The row offset_sigma of ``signoff/intrim.toml`` holds the sigma of
+       trim.offset_untrimmed_uv over the 40 samples at 750 uV or less. On
+       the extracted core the default draw gives MISMATCH_EXT and a second
+       draw (``--seed 7``) 656 uV over 38 samples, so the span covers at
+       least 5.4 sigma. A follower at code 0 over seeds 1 to 40 on the
+       schematic gave 591 uV.
+   * - F3
+     - The cmrr bench passed its offsets through strings of about six
+       digits, so a sample whose offset moved by less than that read a move
+       of zero and stopped the bench on a division by zero.
+     - major
+     - The three offsets come from one DC sweep of the common mode and stay
+       in one vector. A move under the bench's resolution of 0.1 uV prints
+       the 120 dB that the resolution bounds.
+     - The row cmrr over the 40 samples at typ.
+   * - F4
+     - A whole CI run took about 220 CPU minutes, close to two hours on a
+       CI machine of 2 cores.
+     - major
+     - The trim procedure searches the code in 4 to 6 operating points and
+       measures the whole table only for the nominal part, the drift sweeps
+       take 5 C steps, and the transient benches a 100 ns largest step
+       (design notes).
+     - The CPU time of two whole CI runs in the README.
+
+Review of the drain clamps
+--------------------------
+
+The drain clamps of F1 change the architecture of the core, so the change
+was read against the specification by a reviewer who had no part in it,
+with hand calculations and simulations of the schematic and the extracted
+core at the sign-off corners and at crossings of ss and ff transistors with
+wcs and bcs passives, -40 and 85 C, 3.0 and 3.6 V, and codes 0, +31 and -31.
+It found no fault. Two remarks led to changes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Remark
+     - Change
+     - Covered by
+   * - The clamp holds the steered side's cascode drain 1.20 to 1.25 V
+       below VDD, where the design notes said about 1 V.
+     - The design notes give 1.2 V.
+     - ``benches/steer.sp``
+   * - The steer row read only the last 2 us of each level, while the code
+       change at 34 us briefly takes the pair's VCE lower (0.357 V against
+       0.408 V with ss transistors, bcs passives, 85 C and 3.0 V).
+     - The row reads every level whole, from 2 us after the ramp on.
+     - Row steer_vce: 0.394 V at slow_cold, 85 C, 3.0 V on the extracted
+       core.
+
+Checked and not found: leakage of an off clamp (at most 49 fA at ff, wcs,
+85 C, about 0.05 nV of offset), saturation of the pair fully steered at
+every crossing and code, phase reversal when fully steered, a loss of phase
+margin from the clamps and their tap buses, a start-up latch at codes +31
+and -31, and a path for common mode or noise through the clamps.

@@ -5,7 +5,7 @@
 
 set plots {
     startup {
-        title "Start-up at typ: follower, 10 us supply ramp, input 0.25 V above VDD/2"
+        title "Start-up at typ, extracted core: follower, 10 us supply ramp, input 0.25 V above VDD/2"
         xlabel "time (us)" ylabel "V" xrange {0 30}
         vectors {v(out) v(inp) v(vdd)}
         traces {
@@ -15,7 +15,7 @@ set plots {
         }
     }
     function {
-        title "Gain-of-10 stage at typ: output and ten times the input step, about VDD/2"
+        title "Gain-of-10 stage at typ, extracted core: output and ten times the input step, about VDD/2"
         xlabel "time (us)" ylabel "V"
         vectors {v(out) v(inp_source) v(mid) v(xamp.xcore.cn)-v(xamp.xcore.tail) v(xamp.xcore.cp)-v(xamp.xcore.tail)}
         traces {
