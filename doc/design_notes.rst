@@ -249,3 +249,20 @@ The first placements of ``layout/input_stage.tcl`` met these faults:
 - With a fixed track order, cn and cp extracted at 237 and 279 fF, and inn
   and inp at 262 and 194 fF. The two sides now swap tracks from channel to
   channel, which brings them to 261 and 254 fF, and 274 and 273 fF.
+
+Operating points of the extracted core
+--------------------------------------
+
+With the extracted core, 2 of the 40 cmrr samples at typ failed their
+operating point, source stepping and the transient fallback included, and a
+sample that converged took about 50 s where the schematic took 2 s. The bench
+servo had a gain of 1e4 from the output to inn, which made the loop gain of
+the whole bench about 1e9. The servo now has a gain of 1, so the bench is a
+follower about VDD/2 whose output stays within one offset of VDD/2 at every
+common mode, and finite gain still does not pose as CMRR. Both failing
+samples converge, and the CMRR of a sample moves by less than the bench's
+resolution (108.3 against 109.4 dB in sample 5).
+
+The trim bench's nominal run at slow_cold, which measures the whole table of
+63 codes on the extracted core, did not finish in the bench's 20 minutes on a
+loaded machine. Its time limit is 40 minutes.
