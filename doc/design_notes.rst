@@ -254,13 +254,15 @@ Operating points of the extracted core
 --------------------------------------
 
 With the extracted core, 2 of the 40 cmrr samples at typ failed their
-operating point, source stepping and the transient fallback included, and a
-sample that converged took about 50 s where the schematic took 2 s. The bench
+operating point, source stepping and the transient fallback included, a third
+converged to a saturated state in which the offset followed the whole
+0.1 V of common mode, and a sample that converged took about 50 s where the
+schematic took 2 s. The bench
 servo had a gain of 1e4 from the output to inn, which made the loop gain of
 the whole bench about 1e9. The servo now has a gain of 1, so the bench is a
 follower about VDD/2 whose output stays within one offset of VDD/2 at every
-common mode, and finite gain still does not pose as CMRR. Both failing
-samples converge, and the CMRR of a sample moves by less than the bench's
+common mode, and finite gain still does not pose as CMRR. The three samples
+converge to the right state (104.8, 114.5 and 108.8 dB), and the CMRR of a sample moves by less than the bench's
 resolution (108.3 against 109.4 dB in sample 5).
 
 The trim bench's nominal run at slow_cold, which measures the whole table of

@@ -176,7 +176,13 @@ Findings
        ``benches/blocks/two_stage_tb.sp``: phase margin 71.2 and 79.6 deg.
        Steer and the loop at the first crossing ran without the core's wire
        loads, the rest with them (their removal moved the loop by 0.03 deg).
-       The crossings are not corners of the sign-off run.
+       The crossings are not corners of the sign-off run. After the core
+       was drawn and Rz raised, the loop, steer, startup and function
+       benches ran again at both crossings on the extracted core
+       (``CORE=extracted tools/spicerun DECK CORNER``): phase margin at
+       least 79.4 and 70.7 deg, least steered VCE 0.693 and 0.476 V,
+       start-up 11.7 and 10.3 us, function 72.1 and 94.7 uV, 6.58 and
+       7.74 us, largest VCE 0.837 and 0.678 V.
    * - F1
      - Once 0.1 V or more of differential input steers the whole tail into
        one half of the pair, its load drop doubles, and at 85 C and 3.0 V

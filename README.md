@@ -7,10 +7,10 @@ Intrim is a bipolar-input precision operational amplifier hard macro on IHP SG13
          │              │                   │              │            │
     ┌────┴─────┐  ┌─────┴───────────────┐  ┌┴───────────┐ ┌┴──────────┐ │
     │ ptat_ref │  │ input_stage         │  │ second_    │ │ output_   │ │
-    │ dVBE     │  │ 16 + 16 npn pair,   │  │ stage      │ │ stage     │ │
-    │ cell,    ├──┤ hv cascodes, VBE    ├──┤ hv NMOS    ├─┤ CS PMOS,  ├─┴─ OUT
-    │ start-up │  │ bootstrap, rppd     │  │ pair, rppd │ │ sink, Cc, │
-    │          │  │ loads and strings   │  │ mirror     │ │ Rz        │
+    │ dVBE     │  │ 48 + 48 npn pair,   │  │ stage      │ │ stage     │ │
+    │ cell,    ├──┤ hv cascodes, drain  ├──┤ hv NMOS    ├─┤ CS PMOS,  ├─┴─ OUT
+    │ start-up │  │ clamps, VBE boot-   │  │ pair, rppd │ │ sink, Cc, │
+    │          │  │ strap, rppd strings │  │ mirror     │ │ Rz        │
     └──────────┘  └──────┬──────────────┘  └────────────┘ └───────────┘
                          │ taps tn0..31, tp0..31, drains dn, dp
                   ┌──────┴──────────┐
@@ -22,42 +22,51 @@ Intrim is a bipolar-input precision operational amplifier hard macro on IHP SG13
 
 Each collector load is a 20 kOhm top resistor followed by a string of 31 rppd segments, 20 um wide, whose values grow geometrically so that every code step moves the offset by the same amount. The collector current enters its string at one tap through one PMOS switch, and the second stage senses the far end of the string, so the switch resistance never enters the trimmed ratio. The code is sign-magnitude, c = (1 - 2 TS) TM, from -31 to +31. A positive code loads side N (the half whose base is INN) and lowers the offset, taken as V(OUT) - V(INP) in a follower.
 
+Each side of the pair is 48 separate npn13G2, so the kit's area mismatch of each device averages out to an untrimmed offset of about 0.6 mV sigma. A clamp on each cascode drain, an hv NMOS whose gate is the top tap of the other string, is off in normal operation and holds the drain 1.2 V below VDD once a large differential input steers the whole tail into one side, so the pair stays out of saturation at 85 C and 3.0 V. The input stage is the drawn core (`layout/input_stage.tcl`, described in `doc/layout.rst`), and every sign-off bench simulates its extracted netlist.
+
 ## Results
 
-All figures are from the schematic with estimated wire loads, from `signoff sim signoff/intrim.toml BENCH --corner CORNER`. The trim, offset and CMRR figures at typ are over 40 mismatch samples, and the trim figures at slow_cold and fast_hot are from the nominal part (`--samples 0`). Figures for the layout and the model do not exist yet. The rows that are not met, and the corners that have not run, are listed in `signoff/pending`.
+The extracted figures are from the whole sign-off run `signoff run signoff/intrim.toml` in `make test` (the CI run of the current version, below), in which every bench simulates the extracted core (`build/layout/input_stage.extracted.spice`) with the other four blocks as schematics. The schematic figures are from `signoff sim signoff/intrim.toml BENCH --schematic --corner CORNER` on the same design; only the trim, loop and startup benches were run that way. Offset, drift and CMRR at typ are over the 40 mismatch samples, and the trim span and step are from the nominal part of each corner. The Verilog-A model does not exist yet. The rows that are not met, and what has not run, are listed in `signoff/pending`.
 
-| Figure | Limit | typ | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Offset after trim, 40 samples | -100 to 100 uV | -65.8 to 54.4 uV | | | trim |
-| Drift after trim, 40 samples | at most 3 uV/C (1 stretch) | 0.018 to 0.464 uV/C | | | trim |
-| Offset before trim, 40 samples | | -1812 to 1399 uV | | | trim |
-| Trim span, smaller direction | at least 3.5 mV | 3.566 mV | 3.557 mV | 3.578 mV | trim |
-| Largest trim step | at most 120 uV | 115.2 uV | 115.0 uV | 115.6 uV | trim |
-| Open-loop DC gain, least of codes 0 and +31 and both load returns | at least 80 dB | 103.5 dB | 101.9 dB | 103.8 dB | loop |
-| Phase margin, least of the same four settings | at least 55 deg | 71.6 deg | 74.9 deg | 67.1 deg | loop |
-| Unity-gain frequency | | 2.32 to 2.52 MHz | 1.85 to 2.03 MHz | 2.85 to 3.09 MHz | loop |
-| Start-up from a 10 us ramp | at most 100 us | 10.3 us | 12.2 us | 10.0 us | startup |
-| DC CMRR | at least 85 dB | 100.2 dB (worst of 40) | | | cmrr |
-| Input noise at 1 kHz | at most 10 nV/rtHz | 7.35 nV/rtHz | 6.83 nV/rtHz | 7.70 nV/rtHz | noise |
-| Supply current | at most 1 mA | 345 uA | | | supply |
-| Input bias current (stretch, -40 C) | at most 100 nA | 15.9 nA | 24.9 nA | 9.8 nA | bias |
-| Gain-of-10 static error | at most 500 uV | 87.5 uV | 77.5 uV | 83.7 uV | function |
-| Settling to 0.1 % after 150 mV | at most 10 us (typ) | 6.76 us | 9.71 us | 4.95 us | function |
-| Largest VCE of any npn13G2 | at most 1.2 V | 0.792 V | 0.854 V | 0.734 V | function |
+| Figure | Limit | typ | slow_cold | fast_hot | typ, schematic | Bench |
+|---|---|---|---|---|---|---|
+| Offset after trim, 40 samples | -100 to 100 uV | OFFSET_AFTER | | | -65.6 to 57.1 uV (38 samples) | trim |
+| Drift after trim, 40 samples | at most 3 uV/C (1 stretch) | DRIFT | | | 0.034 to 0.681 uV/C (38 samples) | trim |
+| Offset before trim, 40 samples | sigma at most 750 uV (own row) | OFFSET_BEFORE | | | sigma 609 uV (38 samples) | trim |
+| Trim span, smaller direction | at least 3.5 mV | SPAN_TYP | SPAN_SC | SPAN_FH | 3.560 mV | trim |
+| Largest trim step | at most 120 uV | STEP_TYP | STEP_SC | STEP_FH | 115.0 uV | trim |
+| Open-loop DC gain, least of codes 0 and +31 and both load returns | at least 80 dB | 103.5 dB | 102.0 dB | 103.8 dB | 103.5 dB | loop |
+| Phase margin, least of the same four settings | at least 55 deg | 75.4 deg | 80.1 deg | 70.1 deg | 86.6 deg | loop |
+| Unity-gain frequency | | 2.85 to 3.23 MHz | 2.30 to 2.67 MHz | 3.44 to 3.84 MHz | | loop |
+| Start-up from a 10 us ramp | at most 100 us | 10.4 us | 12.2 us | 10.0 us | 10.4 us | startup |
+| DC CMRR | at least 85 dB | CMRR | | | | cmrr |
+| Input noise at 1 kHz | at most 10 nV/rtHz | 7.32 nV/rtHz | 6.79 nV/rtHz | 7.67 nV/rtHz | | noise |
+| Supply current | at most 1 mA | 345 uA | | | | supply |
+| Input bias current at -40 C (stretch) | at most 100 nA | 17.1 nA | 26.7 nA | 10.6 nA | | bias |
+| Gain-of-10 static error | at most 500 uV | 90.4 uV | 80.1 uV | 86.0 uV | | function |
+| Settling to 0.1 % after 150 mV | at most 10 us (typ) | 6.85 us | 9.83 us | 5.02 us | | function |
+| Largest VCE of any npn13G2 | at most 1.2 V | 0.761 V | 0.830 V | 0.695 V | | function |
+| Least VCE of the pair fully steered, 3.0 V, 85 C (own row) | at least 0.3 V | STEER_TYP | STEER_SC | STEER_FH | | steer |
 
-The corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). The bias row is taken at -40 C with each corner's models and supply. Two crossed corners, ss transistors with bcs passives at -40 C and 3.0 V and ff transistors with wcs passives at 85 C and 3.0 V, are run by hand with `tools/spicerun` from `benches/corners/`, and their results are in `doc/design_review.rst` under C4.
+The first-stage load pole at code +31, from `signoff run signoff/input_stage.toml` (extracted core, the other blocks as schematics), is 3.50 MHz at slow_cold to 4.29 MHz at fast_hot against the own row's 3 MHz. The core is 245.8 by 212.0 um, with zero DRC errors in Magic and in the kit's KLayout deck and an LVS match of 190 devices and 72 ports.
 
-## Waveforms
+The corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). The bias row is taken at -40 C with each corner's models and supply. The two crossed corners, ss transistors with bcs passives at -40 C and 3.0 V and ff transistors with wcs passives at 85 C and 3.0 V, are run by hand with `CORE=extracted tools/spicerun DECK CORNER` from `benches/corners/`. On the extracted core they give a phase margin of at least 79.4 and 70.7 deg, a start-up of 11.7 and 10.3 us, a least steered VCE of 0.693 and 0.476 V, and in the function bench a static error of 72.1 and 94.7 uV, a settling time of 6.58 and 7.74 us and a largest VCE of 0.837 and 0.678 V. C4 of `doc/design_review.rst` holds the schematic runs of every block at both crossings.
 
-Both plots are from the schematic at typ, drawn by `make plots`, which runs the sign-off decks through `tools/spicerun` and `tools/plot_waves.tcl`.
+## Waveforms and layout
+
+Both waveform plots are from the extracted core at typ, drawn by `make plots`, which runs the sign-off decks through `CORE=extracted tools/spicerun` and `tools/plot_waves.tcl`.
 
 ![Start-up of the follower at typ](doc/plots/startup_typ.png)
 
-In the start-up bench the output runs up to 0.2 V above the input near the end of the supply ramp and stays within 5 mV of the input from 10.3 us on.
+In the start-up bench the output runs up to 0.2 V above the input near the end of the supply ramp and stays within 5 mV of the input from 10.4 us on.
 
 ![Gain-of-10 stage at typ](doc/plots/function_typ.png)
 
-In the function bench the trim pins step to code -21 from 20 to 25 us and back, and the output settles without ringing after every input step. The VCE of both input-pair halves stays below 0.8 V after the ramp.
+In the function bench the trim pins step to code -21 from 20 to 25 us and back, and the output settles without ringing after every input step. The VCE of both input-pair halves stays below 0.77 V after the ramp.
+
+![Drawn input stage](doc/plots/input_stage_layout.png)
+
+The drawn core, from `build/layout/input_stage.gds` by `tools/plot_layout.py` (the command is in `doc/layout.rst`): the 8 by 12 common-centroid pair in its ring of replica and dummy devices on the left, the interleaved top resistors and segment strings on the right, and the MOS row below the bus channel.
 
 ## Ports
 
@@ -75,16 +84,38 @@ An open trim pin reads 0, so an untrimmed part runs at code 0. A code change is 
 
 ## Building and testing
 
-`make` checks that the generated netlists match their generator and runs the function bench at typ. `make test` runs the tcltest suites of the trim procedure and then `signoff run signoff/intrim.toml`. `.ci/run` installs what CI needs and runs `make test` with an empty home folder. On 8 cores a whole run took 23 and 26 minutes in two runs, most of it in the 43 runs of the trim bench.
+`make` checks that the generated netlists match their generator and runs the function bench at typ. `make test` runs, in order: the generator check, the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 by `tools/selft.tcl`), `make rules`, `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, load-pole row and layout fault) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, and the circuit fault). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, tclsh with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+| Run | Wall time | CPU time (user + sys) |
+|---|---|---|
+| CI run 1, version 4cf0d1b, 8 cores shared with other simulations | 47.7 min | 174.9 min |
+| CI run 2, version CI3_VERSION, 8 cores | CI3_WALL | CI3_CPU |
+
+Both runs are well over the budget of 90 CPU minutes, and `signoff/pending` lists it. About half of the CPU time is the trim bench on the extracted core (40 samples of about 70 s each, and the table of 63 codes at each corner's nominal part), and most of a quarter the 40 cmrr samples. Run 1 ended SIGNOFF FAIL, because the clamp fault then patched only the schematic, two cmrr samples failed their operating point and the trim bench at slow_cold ran past its time limit; all three are mended in run 2.
+
+`make rules` measures two of the kit's rules on `build/layout/input_stage.gds` with `tools/rules/measure_rules.py`, which runs under `$PYTHON_EXE` with KLayout's `klayout.db` module. It is written in Python rather than Magic Tcl because Magic reads a GDS through its tech file, which folds Activ, pSD and NWell into its own device types and splits each metal among contact types, and its Tcl gives no access to geometry beyond its own DRC. LU.b (SG13G2 Layout Rules, section Additional Rules for Substrate and NWell Ties) is measured as the largest distance from any point of N+ Activ outside a well to a contacted substrate tie. N+ Activ is Activ (1/0) not under pSD (14/0) or nSD:block (7/21) and outside NWell (31/0) and PWell:block (46/21), as in the kit's KLayout deck, and a tie is Activ under pSD outside those wells with a Cont (6/0) inside it. For the spacing rules the part of a line wider than the rule's width is found by shrinking and regrowing the metal by half that width, and each of its edges is paired with the facing metal edges within twice the rule's space.
+
+| Rule | Layer | Line wider than | Parallel run over | Least space |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.30 um | 1.0 um | 0.22 um |
+| M1.f | Metal1 | 10.0 um | 10.0 um | 0.60 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.39 um | 1.0 um | 0.24 um |
+| M2.f to M5.f | Metal2 to Metal5 | 10.0 um | 10.0 um | 0.60 um |
+| TM2.bR | TopMetal2 outside IND (27/0) | 5.0 um | 50.0 um | 5.00 um |
+
+TM2.bR is a recommended rule in the kit, but the script always judges it. The script prints every rule's worst case with its place, and exits with 1 on a violation and with 2 when a rule cannot be measured (a missing or unreadable file, a layout without Activ or without any metal). On the core, LU.b is met with the farthest N+ area 8.6 um from a tie, and no wide-metal case arises.
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
 | `spice/` | the five leaf cells and the top cell `intrim.sp` |
-| `tools/gen_trim.tcl` | generator of the strings, switches and decoder, whose output is committed in `spice/` |
-| `benches/` | sign-off benches; `benches/blocks/` holds block benches, and `tools/spicerun` runs either kind by hand at one corner |
-| `tools/plot_waves.tcl` | draws the waveform plots of `doc/plots/` |
+| `tools/gen_trim.tcl` | generator of the pair, the strings, the switches and the decoder, whose output is committed in `spice/` |
+| `layout/` | the Magic script of the drawn core and its DRC script |
+| `tools/selft.tcl` | adds `selft=0` to every npn13G2 of the extracted core |
+| `tools/rules/` | the own measurement of LU.b and the wide-metal spacing rules |
+| `benches/` | sign-off benches; `benches/blocks/` holds block benches, and `tools/spicerun` runs either kind by hand at one corner (`CORE=extracted` for the extracted core) |
+| `tools/plot_waves.tcl`, `tools/plot_layout.py` | draw the plots of `doc/plots/` |
 | `tcl/trim/` | the production trim procedure |
-| `tests/` | tcltest suites, with their synthetic logs in `tests/cases/` |
-| `doc/` | design review and design notes |
+| `tests/` | tcltest suites, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes and the layout of the core |
