@@ -268,3 +268,16 @@ resolution (108.3 against 109.4 dB in sample 5).
 The trim bench's nominal run at slow_cold, which measures the whole table of
 63 codes on the extracted core, did not finish in the bench's 20 minutes on a
 loaded machine. Its time limit is 40 minutes.
+
+Drift sweep at slow_cold
+------------------------
+
+The trim bench's drift sweeps start from a fresh operating point at 25 C.
+With ss models on the extracted core that point fails source stepping and
+the transient fallback, while the fresh point at 27 C of the same run
+converges, so the nominal trim run at slow_cold gives no span and step. Run
+by hand on the same deck, sweeps that start at 27 C, in 1 C steps down to
+-40 C and 2 C steps up to 85 C, reach every drift temperature in 86 s. The
+bench still has the 25 C sweeps, and the two rows stay in
+``signoff/pending`` until the sweeps are changed and run over the 40
+samples.

@@ -126,7 +126,7 @@ Findings
        as schematics: 3.50 MHz at slow_cold to 4.29 MHz at fast_hot
        (``signoff run signoff/input_stage.toml``, item load_pole/schematic).
        Mismatch survives the extraction: the offset before trim over the 40
-       samples of the trim bench at typ has a sigma of MISMATCH_EXT on the
+       samples of the trim bench at typ has a sigma of 508 uV on the
        extracted core and 609 uV on the schematic (38 samples,
        ``signoff sim signoff/intrim.toml trim --corner typ --schematic``).
        The two draws differ because ngspice draws mismatch in netlist order,
@@ -180,7 +180,8 @@ Findings
        was drawn and Rz raised, the loop, steer, startup and function
        benches ran again at both crossings on the extracted core
        (``CORE=extracted tools/spicerun DECK CORNER``): phase margin at
-       least 79.4 and 70.7 deg, least steered VCE 0.693 and 0.476 V,
+       least 79.4 and 70.7 deg, least steered VCE 0.674 and 0.449 V (every
+       level read whole),
        start-up 11.7 and 10.3 us, function 72.1 and 94.7 uV, 6.58 and
        7.74 us, largest VCE 0.837 and 0.678 V.
    * - F1
@@ -208,7 +209,7 @@ Findings
        array, and 20 separate replica devices at the pair's density.
      - The row offset_sigma of ``signoff/intrim.toml`` holds the sigma of
        trim.offset_untrimmed_uv over the 40 samples at 750 uV or less. On
-       the extracted core the default draw gives MISMATCH_EXT and a second
+       the extracted core the default draw gives 508 uV and a second
        draw (``--seed 7``) 656 uV over 38 samples, so the span covers at
        least 5.4 sigma. A follower at code 0 over seeds 1 to 40 on the
        schematic gave 591 uV.
