@@ -89,9 +89,9 @@ An open trim pin reads 0, so an untrimmed part runs at code 0. A code change is 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
 | CI run 1, version 4cf0d1b, 8 cores shared with other simulations | 47.7 min | 174.9 min |
-| CI run 2, version CI3_VERSION, 8 cores | CI3_WALL | CI3_CPU |
+| CI run 2, version 032b310, 8 cores | 40.8 min | 181.2 min |
 
-Both runs are well over the budget of 90 CPU minutes, and `signoff/pending` lists it. About half of the CPU time is the trim bench on the extracted core (40 samples of about 70 s each, and the table of 63 codes at each corner's nominal part), and most of a quarter the 40 cmrr samples. Run 1 ended SIGNOFF FAIL, because the clamp fault then patched only the schematic, two cmrr samples failed their operating point and the trim bench at slow_cold ran past its time limit; all three are mended in run 2.
+Both runs are well over the budget of 90 CPU minutes, and `signoff/pending` lists it. About half of the CPU time is the trim bench on the extracted core (40 samples of about 70 s each, and the table of 63 codes at each corner's nominal part), and most of a quarter the 40 cmrr samples. Run 1 ended SIGNOFF FAIL, because the clamp fault then patched only the schematic, two cmrr samples failed their operating point and the trim bench at slow_cold ran past its time limit. Run 2 has the first two mended, and ended SIGNOFF FAIL only on the trim span and step at slow_cold, whose drift sweep fails its starting point there (design notes); both rows are now listed in `signoff/pending`, so the same run ends SIGNOFF OPEN.
 
 `make rules` measures two of the kit's rules on `build/layout/input_stage.gds` with `tools/rules/measure_rules.py`, which runs under `$PYTHON_EXE` with KLayout's `klayout.db` module. It is written in Python rather than Magic Tcl because Magic reads a GDS through its tech file, which folds Activ, pSD and NWell into its own device types and splits each metal among contact types, and its Tcl gives no access to geometry beyond its own DRC. LU.b (SG13G2 Layout Rules, section Additional Rules for Substrate and NWell Ties) is measured as the largest distance from any point of N+ Activ outside a well to a contacted substrate tie. N+ Activ is Activ (1/0) not under pSD (14/0) or nSD:block (7/21) and outside NWell (31/0) and PWell:block (46/21), as in the kit's KLayout deck, and a tie is Activ under pSD outside those wells with a Cont (6/0) inside it. For the spacing rules the part of a line wider than the rule's width is found by shrinking and regrowing the metal by half that width, and each of its edges is paired with the facing metal edges within twice the rule's space.
 
