@@ -6,8 +6,8 @@ vmid mid 0 {vdd/2}
 vcommon common mid 0
 
 * the bench servo drives inn to the common mode plus out - vdd/2, a follower about vdd/2, so out
-* stays within one offset of vdd/2 at every common mode; a servo gain of 1e4 failed the operating
-* point in 2 of 40 samples of the extracted core
+* stays within one offset of vdd/2 at every common mode; with a servo gain of 1e4 the operating
+* point failed or latched in 3 of 40 samples of the extracted core
 rsource_p common inp 1k
 eservo servo common out mid 1
 rsource_n servo inn 1k

@@ -219,15 +219,10 @@ proc ::intrim::trim::procedure {setup} {
         codes_measured [dict size $found]]
 
     if {$whole} {
-        set wanted {}
-        foreach code $codes {
-            lappend wanted [list $code 27 mid]
-        }
-        lassign [measure $setup table $wanted] table_log table_points
-        set table [table $table_log $table_points]
+        set table [measure_codes $setup table $codes]
         if {[pick $table] != $best} {
             error [format "%s: the whole table picks code %+d where the search picked %+d" \
-                $table_log [pick $table] $best]
+                [file join $folder table.log] [pick $table] $best]
         }
         dict set figures span_mv [span_mv $table]
         dict set figures step_max_uv [step_max_uv $table]
