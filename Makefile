@@ -70,7 +70,7 @@ layout:
 	grep 'magic drc' build/layout/drc.log
 
 # extracted core for both sign-off configurations: Magic's netlist, with the schematic's selft=0
-# on every npn13G2
+# on every npn13G2 and without the dummies, whose terminals all lie on vss
 extract: layout
 	$(SIGNOFF) extract -D core_netlist= signoff/input_stage.toml input_stage --to build/layout/magic
-	$(TCLSH) tools/selft.tcl build/layout/magic/input_stage.spice build/layout/input_stage.extracted.spice
+	$(TCLSH) tools/core_netlist.tcl build/layout/magic/input_stage.spice build/layout/input_stage.extracted.spice

@@ -178,7 +178,7 @@ operating point after 6 minutes, source stepping and the transient fallback
 included, because the thermal nodes of the 24 dummy devices, at zero
 current, and of the pair stall the solver. ``make extract`` now writes
 ``build/layout/input_stage.extracted.spice`` from Magic's netlist with
-``selft=0`` on every npn13G2 (``tools/selft.tcl``), and both sign-off
+``selft=0`` on every npn13G2 (``tools/core_netlist.tcl``), and both sign-off
 configurations simulate that file. Every device of the core dissipates under
 2 uW.
 
@@ -273,11 +273,34 @@ Drift sweep at slow_cold
 ------------------------
 
 The trim bench's drift sweeps start from a fresh operating point at 25 C.
-With ss models on the extracted core that point fails source stepping and
+With ss models on the extracted core that point failed source stepping and
 the transient fallback, while the fresh point at 27 C of the same run
-converges, so the nominal trim run at slow_cold gives no span and step. Run
-by hand on the same deck, sweeps that start at 27 C, in 1 C steps down to
--40 C and 2 C steps up to 85 C, reach every drift temperature in 86 s. The
-bench still has the 25 C sweeps, and the two rows stay in
-``signoff/pending`` until the sweeps are changed and run over the 40
-samples.
+converged, so the nominal trim run at slow_cold gave no span and step. The
+cause was the dummy devices of the core (next note). Without them the
+nominal run at slow_cold passes with the same sweeps, with a span of
+3.553 mV and a largest step of 114.9 uV, in 208 CPU seconds.
+
+Dummy devices in the simulated core
+-----------------------------------
+
+Every operating point of the amplifier on the extracted core needed source
+stepping, about 600 Newton iterations at 46 ms each, even from a node set
+equal to the solution, while the schematic core converged in 9 iterations
+from the same node set. The extracted core holds 24 dummy npn13G2 with all
+four terminals on vss. ngspice's VBIC model never converges an npn13G2 that
+is off by plain Newton iteration: a single device with its base at 0.1 V or
+less stops the operating point of an otherwise trivial deck, and only gmin
+or source stepping reaches it. ``make extract`` now leaves every device whose
+terminals all lie on one net out of the simulated netlist
+(``tools/core_netlist.tcl``), as LVS does, which drops the 24 dummy npn13G2
+and 12 dummy rppd. Such a device carries no current and no charge, and the
+figures of every deck bench at typ agree with the previous netlist to the
+sixth digit. A cmrr sample converges in 57 iterations and takes 3 s
+instead of 39 s, the loop bench 15 s instead of 286 s, and a trim sample
+35 s instead of 70 s.
+
+A fully steered pair holds one half off as well, so the steer bench still
+needs source stepping. The op of the bias bench at -40 C with typical models
+fails even without the dummies (source stepping and the transient fallback,
+14 minutes), so the bias and supply benches keep their transient after the
+supply ramp.

@@ -183,7 +183,11 @@ Findings
        least 79.4 and 70.7 deg, least steered VCE 0.674 and 0.449 V (every
        level read whole),
        start-up 11.7 and 10.3 us, function 72.1 and 94.7 uV, 6.58 and
-       7.74 us, largest VCE 0.837 and 0.678 V.
+       7.74 us, largest VCE 0.837 and 0.678 V. Once the dummy devices were
+       left out of the simulated core, which cut the sign-off run's CPU
+       time by more than half, the second crossing became the fourth corner
+       of ``signoff/intrim.toml``, where every row is judged; the first
+       stays a hand run with the figures above.
    * - F1
      - Once 0.1 V or more of differential input steers the whole tail into
        one half of the pair, its load drop doubles, and at 85 C and 3.0 V

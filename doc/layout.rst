@@ -26,8 +26,11 @@ ring, ten in each, placed point-symmetric about the centre. The other 24
 ring devices are dummies with collector, base and emitter shorted in Metal1
 and tied to vss. The pitch is 7.6 um across and 7.8 um up.
 
-Each device is its own instance, so the extracted netlist keeps 140
-npn13G2 (48 + 48 + 20, and 24 dummies that LVS drops). The collector is
+Each device is its own instance, so Magic's netlist keeps 140
+npn13G2 (48 + 48 + 20, and 24 dummies that LVS drops). ``make extract``
+leaves the dummies, whose terminals all lie on vss, out of the simulated
+netlist as well, because an npn13G2 held off stalls ngspice's operating
+point (design notes). The collector is
 taken up and the base down in Metal1 to six Metal3 tracks in the channel
 between rows (vss, cn, inn, inp, cp, replica). The two sides exchange their
 tracks from one channel to the next, so the collector and base wiring of
@@ -176,6 +179,10 @@ Building and checking
      - DRC with the kit's KLayout deck, LVS and extraction
    * - ``signoff extract signoff/input_stage.toml input_stage``
      - writes ``build/extracted/input_stage.spice``
+   * - ``make extract``
+     - writes ``build/layout/input_stage.extracted.spice``, the netlist that
+       both sign-off configurations simulate (``tools/core_netlist.tcl``:
+       ``selft=0`` on every npn13G2, devices on one net left out)
    * - ``klayout -zz -r tools/plot_layout.py -rd gds=build/layout/input_stage.gds -rd png=doc/plots/input_stage_layout.png``
      - draws the picture above
 

@@ -3,5 +3,8 @@
 X0 cn inn tail vss npn13g2 nx=1
 X1 cp inp tail vss npn13g2 nx=1
 X2 cn vss tail vss sg13_hv_nmos w=2u l=0.5u
+X3 vss vss vss vss npn13g2 nx=1
+X4 vss vss vss rppd l=7.01u w=20u
+X5 tail tail tail vss npn13g2 nx=1
 Cw0 cn vss 1.5e-15
 .ends

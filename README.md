@@ -84,7 +84,7 @@ An open trim pin reads 0, so an untrimmed part runs at code 0. A code change is 
 
 ## Building and testing
 
-`make` checks that the generated netlists match their generator and runs the function bench at typ. `make test` runs, in order: the generator check, the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 by `tools/selft.tcl`), `make rules`, `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, load-pole row and layout fault) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, and the circuit fault). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
+`make` checks that the generated netlists match their generator and runs the function bench at typ. `make test` runs, in order: the generator check, the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 and the dummy devices, whose terminals all lie on vss, left out by `tools/core_netlist.tcl`), `make rules`, `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, load-pole row and layout fault) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, and the circuit fault). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
@@ -112,7 +112,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `spice/` | the five leaf cells and the top cell `intrim.sp` |
 | `tools/gen_trim.tcl` | generator of the pair, the strings, the switches and the decoder, whose output is committed in `spice/` |
 | `layout/` | the Magic script of the drawn core and its DRC script |
-| `tools/selft.tcl` | adds `selft=0` to every npn13G2 of the extracted core |
+| `tools/core_netlist.tcl` | writes the simulated netlist of the extracted core: `selft=0` on every npn13G2, devices on one net left out |
 | `tools/rules/` | the own measurement of LU.b and the wide-metal spacing rules |
 | `benches/` | sign-off benches; `benches/blocks/` holds block benches, and `tools/spicerun` runs either kind by hand at one corner (`CORE=extracted` for the extracted core) |
 | `tools/plot_waves.tcl`, `tools/plot_layout.py` | draw the plots of `doc/plots/` |
