@@ -20,7 +20,7 @@ cload out mid 10p
 set noaskquit
 * gear with a tighter reltol keeps the hv models and the npn13G2 from stalling
 option reltol=1e-4
-tran 100n 150u
+tran 100n 150u 0 1u
 let error = abs(v(out)-v(inp))
 meas tran final_error_v find error at=150u
 meas tran settled_s when error=5m cross=last

@@ -19,7 +19,7 @@ cload out mid 10p
 set noaskquit
 * gear with a tighter reltol keeps the hv models and the npn13G2 from stalling
 option reltol=1e-4
-tran 100n 100u
+tran 100n 100u 0 1u
 meas tran supply_a avg i(vsupply) from=60u to=100u
 let idd_ua = -supply_a*1e6
 print idd_ua

@@ -22,6 +22,11 @@ test shares-known {groups add in power and are referred to the input} -body {
     shares_of noise_known.txt
 } -result {pair 1.4142 mirror 1.0000 mirror_degeneration 1.0000 total 2.0000}
 
+test shares-extracted {devices of the extracted core form one group, and empty groups are left out} -body {
+    set shares [intrim::noise::shares [file join $::cases noise_extracted.txt]]
+    list [dict keys $shares] [format %.4f [dict get $shares extracted_core]]
+} -result {{extracted_core mirror mirror_degeneration bench total} 1.4142}
+
 test shares-missing-device {a device left out of the sum is caught} -body {
     shares_of noise_missing_device.txt
 } -returnCodes error -match glob -result {*noise_missing_device.txt: the devices sum to *}

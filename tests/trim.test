@@ -170,7 +170,7 @@ test deck-verify {the verify run measures 27 C and sweeps from 25 C both ways fo
     list [lsearch -all -inline -regexp $lines {^(op|dc temp .*)$}] [lsearch -all -inline -glob $lines "alter vret *"] \
         [lsearch -inline -glob $lines "vts *"] [lsearch -inline -glob $lines "vtm0 *"] \
         [lindex $lines [expr {[lsearch $lines "*let vos_uv = vos_all*"] - 1}]]
-} -result {{op {dc temp 25 -40 -5} {dc temp 25 85 5} op {dc temp 25 -40 -5} {dc temp 25 85 5}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {  let vos_uv = -9.99e9}}
+} -result {{op {dc temp 25 -40 -5} {dc temp 25 85 30} op {dc temp 25 -40 -5} {dc temp 25 85 30}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {  let vos_uv = -9.99e9}}
 
 # code search on synthetic tables
 

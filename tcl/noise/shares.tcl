@@ -9,6 +9,7 @@ namespace eval ::intrim::noise {
         trim_strings        {^xamp\.xcore\.xrseg_[np][0-9]+$}
         cascodes            {^xamp\.xcore\.xmc[np]$}
         bleeds              {^xamp\.xcore\.xmb[np]$}
+        extracted_core      {^xamp\.xcore\.x[0-9]+$}
         tail_and_bootstrap  {^xamp\.xcore\.}
         trim_switches       {^xamp\.xswitches\.}
         second_pair         {^xamp\.xsecond\.xm[12]$}
@@ -80,8 +81,10 @@ proc ::intrim::noise::device_path {name} {
 }
 
 # Input-referred noise of each group in nV/rtHz, as a dict in the order of
-# the groups, with "total". The groups' sum of squares must give the total
-# output noise within 1 %, so that no device is left out.
+# the groups, with "total". A group with no device is left out, because the
+# extracted core numbers its devices and holds none of the schematic's names.
+# The groups' sum of squares must give the total output noise within 1 %, so
+# that no device is left out.
 proc ::intrim::noise::shares {path} {
     variable groups
     set vectors [read_vectors $path]
@@ -91,6 +94,7 @@ proc ::intrim::noise::shares {path} {
         dict set power $group 0.0
     }
     set summed 0.0
+    set members {}
     dict for {name value} $vectors {
         set device [device_path $name]
         if {$device eq ""} {
@@ -107,6 +111,7 @@ proc ::intrim::noise::shares {path} {
             error "$path: $name belongs to no group"
         }
         dict set power $found [expr {[dict get $power $found] + $value * $value}]
+        dict set members $found 1
         set summed [expr {$summed + $value * $value}]
     }
     set output [dict get $vectors onoise_spectrum]
@@ -116,7 +121,9 @@ proc ::intrim::noise::shares {path} {
     }
     set result {}
     dict for {group value} $power {
-        dict set result $group [expr {sqrt($value) / $gain * 1e9}]
+        if {[dict exists $members $group]} {
+            dict set result $group [expr {sqrt($value) / $gain * 1e9}]
+        }
     }
     dict set result total [expr {[dict get $vectors inoise_spectrum] * 1e9}]
     return $result

@@ -76,10 +76,11 @@ proc ::intrim::trim::table_deck {header netlist top vdd points} {
 }
 
 # The verify and drift run at one code: for each load, a fresh operating
-# point at 27 C, then sweeps in 5 C steps from a fresh point at 25 C down to
-# -40 C and up to 85 C, which pass through every drift temperature. A cold
-# operating point from scratch fails at -40 C, and the sweep needs none.
-# Every point prints the temperature that the circuit itself reports.
+# point at 27 C, then two sweeps from a fresh point at 25 C, down to -40 C in
+# 5 C steps and up to 85 C in 30 C steps, which pass through every drift
+# temperature. A cold operating point from scratch fails at -40 C, and so can
+# one at 35 C, while the sweeps need neither. Every point prints the
+# temperature that the circuit itself reports.
 proc ::intrim::trim::verify_deck {header netlist top vdd code loads} {
     variable sentinel
     set lines [fixture $header $netlist $top $vdd $code]
@@ -92,7 +93,7 @@ proc ::intrim::trim::verify_deck {header netlist top vdd code loads} {
             "destroy all" "let vos_uv = $sentinel" "option temp=27" "op" \
             "let vos_uv = (v(out) - v(inp)) * 1e6" "let temp_now = v(temperature)" \
             [string map [list LOAD $load] $echo]
-        foreach sweep {"dc temp 25 -40 -5" "dc temp 25 85 5"} {
+        foreach sweep {"dc temp 25 -40 -5" "dc temp 25 85 30"} {
             lappend lines "destroy all" $sweep \
                 "let vos_all = (v(out) - v(inp)) * 1e6" "let temps_all = v(temperature)"
             foreach line $sweep_print {

@@ -41,6 +41,7 @@ for number in range(2, 6):
 SPACING_RULES.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
 
 CIRCLE_POINTS = 360
+COARSE_POINTS = 64
 
 
 class CannotMeasure(Exception):
@@ -91,14 +92,14 @@ class Layout:
         return value * self.dbu
 
 
-def circle(radius):
+def circle(radius, points=CIRCLE_POINTS):
     # inscribed, with vertices truncated toward the centre, so the distance
     # can only err high, by under 1 nm at 20 um
-    points = []
-    for step in range(CIRCLE_POINTS):
-        angle = 2.0 * math.pi * step / CIRCLE_POINTS
-        points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
-    return db.Polygon(points)
+    vertices = []
+    for step in range(points):
+        angle = 2.0 * math.pi * step / points
+        vertices.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
+    return db.Polygon(vertices)
 
 
 def spot(layout, region):
@@ -122,29 +123,46 @@ def measure_lu_b(layout):
     if ties.is_empty():
         return "fail", f"LU.b fail: no contacted substrate tie for the N+ Activ at {spot(layout, n_plus)}"
 
-    def covered(distance):
+    def covered(region, reach, distance, points):
         if distance == 0:
-            return (n_plus - ties).is_empty()
-        return (n_plus - ties.minkowski_sum(circle(distance))).is_empty()
+            return (region - reach).is_empty()
+        return (region - reach.minkowski_sum(circle(distance, points))).is_empty()
 
-    # bisect on the tie distance down to a quarter grid step
+    def bisect(region, reach, low, high, points, step):
+        while high - low > step:
+            middle = (low + high) / 2.0
+            if covered(region, reach, middle, points):
+                high = middle
+            else:
+                low = middle
+        return low, high
+
+    # a coarse polygon brackets the distance, since it lies between its inscribed
+    # and its circumscribed circle; the fine one then only sees the N+ Activ left
+    # uncovered at the bracket's low end and the ties within reach of it
     low = 0
     high = layout.to_dbu(1.0)
     reach = (n_plus + ties).bbox()
     limit = 2 * (reach.width() + reach.height())
-    while not covered(high):
+    while not covered(n_plus, ties, high, COARSE_POINTS):
         if high > limit:
             raise CannotMeasure("LU.b: the tie distance did not converge")
         high *= 2
-    while high - low > 0.25:
-        middle = (low + high) / 2.0
-        if covered(middle):
-            high = middle
-        else:
-            low = middle
+    low, high = bisect(n_plus, ties, low, high, COARSE_POINTS, 1.0)
+    low = low * math.cos(math.pi / COARSE_POINTS) - 2
+    if low > 0:
+        rest = n_plus - ties.minkowski_sum(circle(low, COARSE_POINTS))
+        near = ties.interacting(rest.sized(int(high) + 1))
+    else:
+        low = 0
+        rest = n_plus
+        near = ties
+    if covered(rest, near, low, CIRCLE_POINTS):
+        high = low
+    low, high = bisect(rest, near, low, high, CIRCLE_POINTS, 0.25)
 
     worst = layout.to_um(high)
-    far = n_plus - ties.minkowski_sum(circle(low)) if low > 0 else n_plus
+    far = rest - near.minkowski_sum(circle(low)) if low > 0 else rest
     status = "pass" if worst <= LU_B_MAX + 1e-9 else "fail"
     return status, (f"LU.b {status}: worst {worst:.3f} um from N+ Activ outside a well to a contacted "
                     f"substrate tie (max {LU_B_MAX:.3f} um) at {spot(layout, far)}")
