@@ -32,7 +32,7 @@ signoff:
 	$(SIGNOFF) run signoff/input_stage.toml
 	$(SIGNOFF) run $(CONFIG)
 
-test: check-generated tcltest layout extract rules signoff
+test: check-generated model logic tcltest layout extract rules signoff
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
@@ -74,3 +74,32 @@ layout:
 extract: layout
 	$(SIGNOFF) extract -D core_netlist= signoff/input_stage.toml input_stage --to build/layout/magic
 	$(TCLSH) tools/core_netlist.tcl build/layout/magic/input_stage.spice build/layout/input_stage.extracted.spice
+
+# verilog-a model of the amplifier, compiled for ngspice
+OPENVAF ?= openvaf
+.PHONY: model yield
+model: build/model/intrim_va.osdi
+
+build/model/intrim_va.osdi: model/intrim.va
+	mkdir -p build/model
+	$(OPENVAF) model/intrim.va -o $@
+
+# production trim of 1000 model parts drawn about the model bench's parameters at typ
+yield: model
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --out build/yield/bench
+	$(TCLSH) tools/yield.tcl build/yield/bench/spec/model/typ/parameters.txt build/model/intrim_va.osdi build/yield
+
+# trim register for the d_cosim benches, compiled for Icarus
+IVERILOG ?= iverilog
+.PHONY: logic
+logic: build/logic/trim_host.vvp
+
+build/logic/trim_host.vvp: rtl/trim_reg.sv tb/trim_host.sv
+	mkdir -p build/logic
+	$(IVERILOG) -g2012 -o $@ tb/trim_host.sv rtl/trim_reg.sv
+
+# datasheet plots of doc/plots, from the typ folders of a whole sign-off run
+SIGNOFF_RUN ?= build/signoff/intrim
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(TCLSH) tools/plot_datasheet.tcl $(SIGNOFF_RUN) doc/plots

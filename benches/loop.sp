@@ -62,6 +62,7 @@ foreach setting 1 2 3 4
   let unity_mhz = unity_hz/1e6
   echo "setting $setting of 4: code 0 and +31 to vdd/2, code +31 and 0 to vss"
   print phase_margin_deg unity_mhz
+  wrdata open_loop_{$setting}.txt loop_db loop_deg
   destroy all
 end
 

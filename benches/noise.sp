@@ -36,5 +36,10 @@ let en_1k_nv = inoise_spectrum*1e9
 print en_1k_nv
 * every device's part, for benches/noise_shares.tcl
 print all > noise_vectors.txt
+
+* density curve for the datasheet, after every printed figure
+noise v(out) vinp dec 10 1 1meg
+setplot noise2
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

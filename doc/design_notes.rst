@@ -304,3 +304,99 @@ needs source stepping. The op of the bias bench at -40 C with typical models
 fails even without the dummies (source stepping and the transient fallback,
 14 minutes), so the bias and supply benches keep their transient after the
 supply ramp.
+
+Run time of the bias, supply and startup benches
+------------------------------------------------
+
+With every row on the extracted core at four corners, a whole CI run took
+110.7 CPU minutes against the budget of 90. The bias bench spent about
+5 minutes a corner in a 100 us transient at -40 C. It now reaches the run
+temperature by a DC sweep in 5 C steps from a fresh point at 25 C, and
+prints a figure only if the sweep ended at the run temperature and the
+follower holds its input, which a reference stuck at zero current would
+not. The figures agree with the transient's within 0.1 % (17.104 against
+17.107 nA at typ, 26.697 against 26.703 nA at slow_cold) at about 5 s a
+corner. The startup and supply benches keep their transient, with the
+largest internal step raised to 1 us after the 100 ns edges, which halves
+their time and moves the settling time by under 1 ns.
+
+The verify run of the trim bench sweeps up from 25 C to 85 C in 30 C steps.
+Sweeps that started from a fresh point at 35 C to reach -40 C in 25 C steps
+failed the operating point at 35 C in one of three samples, so the sweep
+down keeps its 5 C steps from 25 C.
+
+``make rules`` took 7 CPU minutes, all of it in LU.b, whose search grew the
+ties by a 360-sided polygon about 20 times. A 64-sided polygon, which lies
+between its inscribed and its circumscribed circle, now brackets the
+distance, and the 360-sided one refines it only on the N+ Activ left
+uncovered at the bracket's low end and the ties within reach of it. The
+result is the same (8.600 um at the same place) in 17 s.
+
+Noise shares on the extracted core
+----------------------------------
+
+The noise bench's post step sorts device noise into groups by the
+schematic's instance names. The extracted core numbers its devices, so
+every core device fell into the last core group, and the pair, loads and
+cascodes printed zero. Devices of the extracted core now form one group of
+their own, and a group without devices is not printed.
+
+Verilog-A model and its bench
+-----------------------------
+
+- A block sweep that started from a fresh operating point at 85 C failed
+  source stepping and fell back to a transient. Both temperature sweeps of
+  the model bench start from a fresh point at 27 C.
+- In one of 40 mismatch seeds the later-stage block settled with out2 at
+  vss and the output stage off. Node guesses on out, the feedback node and
+  out2 hold it in the right state.
+- With equal base currents on both sides the model was off by up to 2.8 uV
+  at the ends of the code range, because the base current of INN through
+  its 1 kOhm follows the collector current split. The model shares the base
+  current in the load ratio, and the largest error is 0.74 uV.
+- Driven at a fixed sense level, the later-stage block left the model 3.9 uV
+  off at -40 C. The second stage's offset follows its input common mode,
+  which moves about 120 mV over temperature with the PTAT drop on RT, so the
+  block's sense level follows the level that the input-stage block measures.
+- Values set with ``let`` after an ``op`` are not seen from a later ``ac``
+  plot, so the op records are printed before the AC.
+- OpenVAF has no array parameters, so each side's load ratio is a law with
+  two parameters (the segment ratio d and a slope factor) rather than a
+  table; its largest departure from the block's taps is 0.26 uV at typ.
+- A bleed at twice its current moves the pair's offset at code 0 to about
+  -1.09 mV, while ``model_error`` stays near 1.4 uV because the model takes
+  its parameters from the same circuit. The planted fault ``bleed_twice`` is
+  caught by the row ``pair_offset`` on the model bench's block figure.
+
+Trim register and its flow
+--------------------------
+
+- The first register gave load priority over shift while the reference
+  model treated them as independent enables, and the directed case of a
+  load during a shift failed. Load and shift are independent, and capture
+  alone wins over shift, in the register and the model alike.
+- With d_cosim's default output delay of 1 ns, outputs that Icarus
+  produced between two ngspice time points made ngspice cut its step back
+  to a time that Icarus had already passed ("time reversal" in the Icarus
+  shim). The d_cosim delay is now longer than the largest time step (30 ns
+  over 20 ns in the logic bench, 150 ns over 100 ns in the register bench).
+- A 55 um core was too narrow for the platform's TopMetal2 power straps
+  (PDN-0185). The core is 75 um square in a 110 um die.
+- The register bench first divided the offset move by a fixed 116 uV, which
+  read 3.80 steps at -40 C and 5.98 at 85 C for code +5, because a step is
+  VT ln(1 + d). It now divides by the step at the run's own temperature.
+- This OpenROAD has no ``sta::worst_slack_corner``, so the report uses
+  ``sta::worst_slack -corner NAME``. ``before`` and ``edge`` are
+  SystemVerilog keywords, which Icarus rejects as names.
+
+Datasheet plots
+---------------
+
+- Tcl's ``expr`` divides two integers as integers, so on the code and
+  temperature axes every point was first drawn at the left edge. The axis
+  scaling converts to double first.
+- ImageMagick 7's ``-strip`` also drops the PNG comment, so the plots
+  carried no note of their generator. The writer now keeps the comment
+  chunk alone.
+- In ``wrdata loop_$setting.txt`` ngspice reads the variable name as
+  ``setting.txt``. The name is written ``{$setting}``.

@@ -1,0 +1,4 @@
+package ifneeded intrim::model 1.0 [list apply {{dir} {
+    source [file join $dir model.tcl]
+    source [file join $dir decks.tcl]
+}} $dir]

@@ -82,9 +82,34 @@ The drawn core, from `build/layout/input_stage.gds` by `tools/plot_layout.py` (t
 
 An open trim pin reads 0, so an untrimmed part runs at code 0. A code change is a trim-time event, after which the amplifier recovers within 20 us.
 
+## Trim register
+
+`rtl/trim_reg.sv` is the host-side register that holds the code of one or more amplifiers (parameter `AMPS`). A code is shifted into a chain and applied to the pins by a load strobe, so the pins never see a partial code. Reset is asynchronous and sets code 0.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | register clock, rising edge |
+| rst_n | input | 1 | asynchronous reset, active low; chain and pins go to code 0 |
+| sdi | input | 1 | serial data, sign of the highest amplifier first, then tm4 to tm0 |
+| shift | input | 1 | moves the chain one bit toward sdo |
+| load | input | 1 | applies the whole chain to the pins at one edge |
+| capture | input | 1 | copies the applied code into the chain for read-back, and wins over shift |
+| sdo | output | 1 | last bit of the chain |
+| ts | output | AMPS | sign pin of each amplifier |
+| tm | output | 5 AMPS | magnitude pins; tm[5k+4:5k] are tm4 to tm0 of amplifier k |
+
+| Step | Rising edges | shift | load | capture | sdi | Pins |
+|---|---|---|---|---|---|---|
+| shift in | 6 per amplifier | 1 | 0 | 0 | ts, tm4, tm3, tm2, tm1, tm0 | keep the previous code |
+| load | 1 | 0 or 1 | 1 | 0 | | all six change together at this edge |
+| read back | 1, then 6 per amplifier | 0, then 1 | 0 | 1, then 0 | next code or 0 | unchanged; sdo holds each bit before its shifting edge |
+| reset | none | | | | | code 0 as soon as rst_n is low |
+
+The benches run the clock at 10 MHz and change inputs half a period before each rising edge. The flow (`flow/`, the kit's stock OpenROAD flow through `benches/flow.tcl`) closes the register at a 20 ns clock with 4 ns input and output delays and a 5 % derate, at the slow and the fast Liberty corner. The register's outputs are core-voltage logic, so the host's level shifters drive the VDD-level trim pins.
+
 ## Building and testing
 
-`make` checks that the generated netlists match their generator and runs the function bench at typ. `make test` runs, in order: the generator check, the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 and the dummy devices, whose terminals all lie on vss, left out by `tools/core_netlist.tcl`), `make rules`, `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, load-pole row and layout fault) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, and the circuit fault). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
+`make` checks that the generated netlists match their generator and runs the function bench at typ. `make test` runs, in order: the generator check, `make model` (OpenVAF), `make logic` (the register for the d_cosim benches, Icarus), the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 and the dummy devices, whose terminals all lie on vss, left out by `tools/core_netlist.tcl`), `make rules`, `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, load-pole row and layout fault) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, the model, the register and its flow, and the circuit, model and logic faults). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
@@ -105,7 +130,7 @@ Both runs are well over the budget of 90 CPU minutes, and `signoff/pending` list
 
 TM2.bR is a recommended rule in the kit, but the script always judges it. The script prints every rule's worst case with its place, and exits with 1 on a violation and with 2 when a rule cannot be measured (a missing or unreadable file, a layout without Activ or without any metal). On the core, LU.b is met with the farthest N+ area 8.6 um from a tie, and no wide-metal case arises.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice (with its Icarus shim for `d_cosim`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with the flow under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module, ImageMagick for the plots, tclsh with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
@@ -114,8 +139,10 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `layout/` | the Magic script of the drawn core and its DRC script |
 | `tools/core_netlist.tcl` | writes the simulated netlist of the extracted core: `selft=0` on every npn13G2, devices on one net left out |
 | `tools/rules/` | the own measurement of LU.b and the wide-metal spacing rules |
+| `model/intrim.va` | the Verilog-A model of the amplifier, compiled by `make model`; `benches/model.tcl` takes its parameters from block simulations and compares it with the transistors, and `make yield` trims 1000 model parts with `tools/yield.tcl` |
+| `rtl/`, `tb/`, `flow/` | the trim register, its Icarus benches and reference model, and its OpenROAD flow setup; `benches/logic.tcl`, `benches/flow.tcl` and `benches/register.sp` run them in the sign-off |
 | `benches/` | sign-off benches; `benches/blocks/` holds block benches, and `tools/spicerun` runs either kind by hand at one corner (`CORE=extracted` for the extracted core) |
-| `tools/plot_waves.tcl`, `tools/plot_layout.py` | draw the plots of `doc/plots/` |
+| `tools/plot_waves.tcl`, `tools/plot_datasheet.tcl`, `tools/plot_layout.py`, `tcl/plot/` | draw the plots of `doc/plots/` (`make plots`, `make datasheet-plots`) |
 | `tcl/trim/` | the production trim procedure |
 | `tests/` | tcltest suites, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the layout of the core |
