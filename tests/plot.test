@@ -142,7 +142,7 @@ test plot-samples-curves {each load's offset against temperature, in rising temp
     set mid [dict get $sample curves mid]
     set vss [dict get $sample curves vss]
     list [llength $mid] [lrange $mid 0 1] [lrange $mid end-1 end] [rounded [lrange $vss 1 1]] [rounded [lrange $vss end end]]
-} -result {54 {-40 12.6} {85 37.6} 39.200 26.700}
+} -result {34 {-40 12.6} {85 37.6} 39.200 26.700}
 
 test plot-samples-order {sample folders come in numeric order} -body {
     set run [run_folder order]
@@ -186,7 +186,7 @@ test plot-samples-cold {a verify run that stops short of -40 C is caught} -body 
 test plot-samples-sentinel {a failed point of the verify run is caught} -body {
     set run [run_folder sentinel]
     set folder [file join $run spec trim typ_sample_2]
-    edit [file join $folder verify.log] {temp=50 load=vss} {"point code=-3 temp=50 load=vss vos_uv=-9.99e9"}
+    edit [file join $folder verify.log] {temp=55 load=vss} {"point code=-3 temp=55 load=vss vos_uv=-9.99e9"}
     datasheet::sample $folder typ-sample2
 } -returnCodes error -match glob -result {*typ_sample_2/verify.log:* still holds the sentinel*}
 

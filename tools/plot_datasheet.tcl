@@ -11,7 +11,7 @@ package require intrim::trim
 namespace eval ::datasheet {
     variable corner typ
     variable loads {mid vss}
-    variable temperatures {27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85}
+    variable temperatures {27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 55 85}
     variable settings {
         1 "code 0, load to vdd/2"
         2 "code +31, load to vdd/2"

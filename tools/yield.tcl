@@ -10,12 +10,12 @@ package require intrim::model
 set seed 1
 set vdd 3.3
 
-# Spread of the untrimmed offset: 508 uV sigma over the 40 mismatch samples of
+# Spread of the untrimmed offset: 457.6 uV sigma over the 40 mismatch samples of
 # the trim bench at typ on the extracted core. The later stages' share is the
 # sigma of their own offset at the sense nodes, 842 uV over the same 40 seeds
 # of the later-stage block at typ, divided by the first-stage gain of 19.03,
 # and the pair takes the rest in quadrature.
-set sigma_untrimmed_uv 508.0
+set sigma_untrimmed_uv 457.6
 set sigma_later_sense_uv 842.0
 set gain1_nominal 19.03
 set sigma_pair_uv [expr {sqrt($sigma_untrimmed_uv ** 2 - ($sigma_later_sense_uv / $gain1_nominal) ** 2)}]

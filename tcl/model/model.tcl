@@ -26,31 +26,16 @@ proc ::intrim::model::vt0 {} {
 # holds it belongs to an analysis that failed.
 proc ::intrim::model::read_records {path} {
     set sentinel $::intrim::trim::sentinel
-    if {![file exists $path]} {
-        error "$path: no such log"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {[string trim $text] eq ""} {
-        error "$path: the log is empty"
-    }
 
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set records {}
     set warning_since 0
     set previous {}
     set lineno 0
-    foreach line [split $text \n] {
+    foreach line [intrim::trim::log_lines $path] {
         incr lineno
-        if {[regexp -nocase {transient op (started|finished)} $line]} {
-            error "$path:$lineno: an operating point converged only by the transient fallback"
-        }
-        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|iteration limit reached|no convergence|singular matrix|gmin stepping failed|source stepping failed} $line]} {
+        if {[intrim::trim::screen $path $lineno $line]} {
             set warning_since $lineno
-            if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-                error "$path:$lineno: ngspice error: [string trim $line]"
-            }
         }
         if {![regexp {^\s*record\M} $line]} {
             continue

@@ -14,11 +14,8 @@ namespace eval ::intrim::trim {
 
 # log reading
 
-# Returns the points of an ngspice log as a list of dicts with keys
-# code, temp, load, vos_uv and line. Any sign that a value is not the circuit's
-# own is an error that names the file and the line.
-proc ::intrim::trim::read_points {path} {
-    variable sentinel
+# The lines of an ngspice log, which must exist and hold something.
+proc ::intrim::trim::log_lines {path} {
     if {![file exists $path]} {
         error "$path: no such log"
     }
@@ -28,22 +25,39 @@ proc ::intrim::trim::read_points {path} {
     if {[string trim $text] eq ""} {
         error "$path: the log is empty"
     }
+    return [split $text \n]
+}
+
+# Stops on a transient fallback or an ngspice error in a log line, and
+# returns 1 for a line that warns of a failed analysis, 0 otherwise.
+proc ::intrim::trim::screen {path lineno line} {
+    if {[regexp -nocase {transient op (started|finished)} $line]} {
+        error "$path:$lineno: an operating point converged only by the transient fallback"
+    }
+    if {![regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|iteration limit reached|no convergence|singular matrix|gmin stepping failed|source stepping failed} $line]} {
+        return 0
+    }
+    if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+        error "$path:$lineno: ngspice error: [string trim $line]"
+    }
+    return 1
+}
+
+# Returns the points of an ngspice log as a list of dicts with keys
+# code, temp, load, vos_uv and line. Any sign that a value is not the circuit's
+# own is an error that names the file and the line.
+proc ::intrim::trim::read_points {path} {
+    variable sentinel
 
     set points {}
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set warning_since 0
     set previous {}
     set lineno 0
-    foreach line [split $text \n] {
+    foreach line [log_lines $path] {
         incr lineno
-        if {[regexp -nocase {transient op (started|finished)} $line]} {
-            error "$path:$lineno: an operating point converged only by the transient fallback"
-        }
-        if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|iteration limit reached|no convergence|singular matrix|gmin stepping failed|source stepping failed} $line]} {
+        if {[screen $path $lineno $line]} {
             set warning_since $lineno
-            if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-                error "$path:$lineno: ngspice error: [string trim $line]"
-            }
         }
         if {![regexp {^\s*point\M} $line]} {
             continue

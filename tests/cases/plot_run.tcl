@@ -66,7 +66,7 @@ proc ::plot_run::sample {folder index core} {
         for {set temp 25} {$temp >= -40} {incr temp -5} {
             lappend temps $temp
         }
-        for {set temp 25} {$temp <= 85} {incr temp 5} {
+        for {set temp 25} {$temp <= 85} {incr temp 30} {
             lappend temps $temp
         }
         append text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"

@@ -1,0 +1,377 @@
+Intrim datasheet
+================
+
+Intrim is a bipolar-input precision operational amplifier hard macro on IHP
+SG13G2 for the gain stage of a data-acquisition front end. Its input pair is
+48 + 48 npn13G2 with rppd collector loads, and its offset is trimmed once, at
+27 C, by the ratio of those loads. The pair's offset is VT times the log of
+its load and saturation-current ratios, so a load ratio that cancels the
+offset at 27 C cancels its PTAT drift as well. The trim code is
+sign-magnitude on six pins, from -31 to +31, held by the host-side register
+``trim_reg``.
+
+Unless a row says otherwise, every figure comes from ``signoff run
+signoff/intrim.toml`` in ``make test`` on a clean clone of version 9e74046.
+That run simulates the drawn and extracted input stage with the other four
+blocks as schematics (written "extracted" below). Offset, drift and CMRR are
+over 40 mismatch samples at typ. The other rows are taken at the four
+corners below, and minimum and maximum are over the corners.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - supply
+     - ground
+   * - inp
+     - input
+     - non-inverting input
+   * - inn
+     - input
+     - inverting input
+   * - out
+     - output
+     - class-A output, for 10 kOhm and 10 pF
+   * - ts
+     - input
+     - trim sign, VDD logic, weak pull-down
+   * - tm4 to tm0
+     - input
+     - trim magnitude, VDD logic, weak pull-down
+
+An open trim pin reads 0, so an untrimmed part runs at code 0.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 3.0 to 3.6 V
+   * - temperature
+     - -40 to 85 C
+   * - input common mode
+     - VDD/2
+   * - load
+     - 10 kOhm to VDD/2 or to vss, 10 pF
+   * - source resistance
+     - 1 kOhm at each input in every bench
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Passives
+     - Supply
+     - Temperature
+   * - typ
+     - tt
+     - typical
+     - 3.3 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - -40 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 85 C
+   * - fast_hot_slow_passives
+     - ff
+     - wcs
+     - 3.0 V
+     - 85 C
+
+The other crossing, ss transistors with bcs passives at -40 C and 3.0 V, is
+a hand run (C4 of ``doc/design_review.rst``).
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 8 8 8 12 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Offset before trim
+     - code 0, 27 C, typ, 40 samples
+     - -941 uV
+     - sigma 458 uV
+     - 934 uV
+     - sigma at most 750 uV
+     - extracted, trim bench
+   * - Offset after trim
+     - 27 C, typ, 40 samples, worse load
+     - -60.3 uV
+     -
+     - 57.4 uV
+     - -100 to 100 uV
+     - extracted, trim bench
+   * - Drift after trim
+     - -40 to 85 C, typ, 40 samples
+     - 0.025 uV/C
+     -
+     - 0.506 uV/C
+     - at most 3 uV/C (1 stretch)
+     - extracted, trim bench
+   * - Trim span, smaller direction
+     - 27 C
+     - 3.551 mV
+     - 3.562 mV
+     - 3.574 mV
+     - at least 3.5 mV
+     - extracted, trim bench
+   * - Largest trim step
+     - 27 C
+     - 114.8 uV
+     - 115.1 uV
+     - 115.5 uV
+     - at most 120 uV
+     - extracted, trim bench
+   * - Open-loop DC gain
+     - 10 kOhm and 10 pF, codes 0 and +31, both load returns
+     - 102.0 dB
+     - 103.5 dB
+     - 106.6 dB
+     - at least 80 dB
+     - extracted, loop bench
+   * - Phase margin
+     - unity gain, same settings
+     - 70.1 deg
+     - 75.4 deg
+     - 84.0 deg
+     - at least 55 deg
+     - extracted, loop bench
+   * - Unity-gain frequency
+     - same settings
+     - 2.30 MHz
+     - 2.85 MHz
+     - 3.84 MHz
+     -
+     - extracted, loop bench
+   * - Start-up
+     - 10 us supply ramp, follower settled to 5 mV
+     - 10.0 us
+     - 10.4 us
+     - 12.2 us
+     - at most 100 us
+     - extracted, startup bench
+   * - DC CMRR
+     - common mode 0.1 V each way, typ, 40 samples
+     - 103.3 dB
+     -
+     - 120 dB (resolution)
+     - at least 85 dB
+     - extracted, cmrr bench
+   * - Input noise
+     - 1 kHz, from .noise
+     - 6.79 nV/rtHz
+     - 7.32 nV/rtHz
+     - 8.19 nV/rtHz
+     - at most 10 nV/rtHz
+     - extracted, noise bench
+   * - Supply current
+     - typ, 3.3 V, 27 C
+     -
+     - 345 uA
+     -
+     - at most 1 mA
+     - extracted, supply bench
+   * - Input bias current
+     - -40 C
+     - 8.6 nA
+     - 17.1 nA
+     - 26.7 nA
+     - at most 100 nA (stretch)
+     - extracted, bias bench
+   * - Static error, gain of 10
+     - input staircase, code 0
+     - 80.1 uV
+     - 90.4 uV
+     - 94.7 uV
+     - at most 500 uV
+     - extracted, function bench
+   * - Settling to 0.1 %
+     - gain of 10, 150 mV input step
+     - 5.02 us
+     - 6.85 us
+     - 9.83 us
+     - at most 10 us at typ
+     - extracted, function bench
+   * - Largest VCE of any npn13G2
+     - whole function run, ramp included
+     - 0.678 V
+     - 0.761 V
+     - 0.830 V
+     - at most 1.2 V
+     - extracted, function bench
+   * - Least VCE of the pair, fully steered
+     - 0.1 and 0.5 V each way, 3.0 V, -40 and 85 C
+     - 0.394 V
+     - 0.415 V
+     -
+     - at least 0.3 V (own row)
+     - extracted, steer bench
+   * - Offset move through ``trim_reg``, code 0 to +5
+     - typ, 27 C
+     -
+     - 4.95 steps
+     -
+     - 4.5 to 5.5 steps (own row)
+     - extracted, register bench
+   * - Recovery after a code change
+     - typ, to a quarter step after the load edge
+     -
+     - 0.41 us
+     -
+     - at most 20 us
+     - extracted, register bench
+   * - Model against transistors
+     - offset at every code, typ, 27 C
+     -
+     - 0.74 uV
+     -
+     - at most 30 uV
+     - model and extracted, model bench
+
+The typical unity-gain frequency is the least of the four loop settings at
+typ; the greatest there is 3.23 MHz. Every row of the specification is met,
+and no row is unmet.
+
+Trim transfer and offset
+------------------------
+
+.. image:: plots/trim_transfer_typ.png
+
+Offset of the nominal part at typ against trim code, the step between
+neighbouring codes, and the model less the transistors, from the trim and
+model benches at typ (extracted core and model). A positive code lowers the
+offset, taken as V(OUT) - V(INP) in a follower.
+
+.. image:: plots/offset_trim_typ.png
+
+Offset of each of the 40 mismatch samples at typ before trim (code 0) and
+after trim (worse of the two load returns), from the trim bench at typ.
+
+.. image:: plots/offset_temperature_typ.png
+
+Offset of the 40 trimmed samples at typ from -40 to 85 C for both load
+returns, from the verify runs of the trim bench at typ. The box drift is
+0.025 to 0.506 uV/C.
+
+Offset over a production lot, from the model
+---------------------------------------------
+
+``make yield`` trims 1000 parts of the Verilog-A model with the production
+procedure. Each part's pair offset and later-stage offset are drawn with
+seed 1 about the model's parameters at typ (from ``signoff sim
+signoff/intrim.toml model --corner typ``). The pair's sigma is taken so
+that the total matches the 457.6 uV sigma of the 40 transistor samples,
+after the later stages' 842 uV sigma at the sense nodes (40 mismatch seeds
+of the later-stage block at typ), divided by the first-stage gain of 19.0.
+
+.. list-table:: ``make yield``, 1000 model parts at typ, 27 C for the offsets, -40 to 85 C for the drift
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Offset before trim
+     - 60.1 uV
+     - 462.9 uV
+     - -1245.6 uV
+     - 1412.0 uV
+   * - Offset after trim
+     - -4.3 uV
+     - 37.7 uV
+     - -67.3 uV
+     - 57.3 uV
+   * - Drift after trim
+     - 0.239 uV/C
+     - 0.151 uV/C
+     - 0.016 uV/C
+     - 0.824 uV/C
+
+Every part was trimmed, none ends outside 100 uV or above 3 uV/C, and the
+widest part before trim lies well inside the trim span. The mean before trim
+lies near the nominal part's own offset at code 0 (65 uV at typ in the trim
+bench), while the pair alone has no systematic offset (model bench,
+``pair_offset_uv`` within 0.01 uV at every corner). The command and the line of every part are in
+``build/yield/yield.txt``.
+
+Loop and noise
+--------------
+
+.. image:: plots/open_loop_typ.png
+
+Open-loop gain and phase at typ into 10 kOhm and 10 pF, for codes 0 and +31
+with the load returned to VDD/2 or to vss, from the loop bench at typ. The
+dashed lines are the 80 dB limit and the -125 deg that a 55 deg margin at
+unity gain allows.
+
+.. image:: plots/noise_typ.png
+
+Input noise density at typ in a follower with 50 Ohm sources, from the noise
+bench at typ: 7.32 nV/rtHz at 1 kHz.
+
+Trimming a part
+---------------
+
+The procedure is the Tcl package ``tcl/trim`` (``intrim::trim::procedure``).
+It runs on a part in unity gain at 27 C, with 1 kOhm at each input and the
+load returned to VDD/2:
+
+#. Measure the offset at codes 0, +1 and -1. The two first steps must have
+   opposite signs, with +1 lowering the offset, or the part is rejected.
+#. Take the code that the first steps predict, and measure codes until the
+   code of least residual has both neighbours measured (4 to 6 codes).
+#. Load the picked code, and measure the residual again with the load
+   returned to VDD/2 and to vss. It must agree with the search within
+   1 uV.
+#. Log the part, one line a part:
+   ``part=typ-sample1 code=-2 residual_uv=+53.468 temp=27``.
+
+A measurement that cannot be read (a missing value, a failed operating
+point, a repeated or stale reading) stops the procedure for that part.
+
+The code is loaded through ``trim_reg`` (README, section Trim register): six
+rising edges with ``shift`` high move ts, tm4, tm3, tm2, tm1 and tm0 into
+the chain, sign first, and one rising edge with ``load`` high applies all
+six pins at once. The pins never see a partial code. After the load edge the
+offset settles to a quarter step within 0.41 us at typ, well inside the
+20 us that a code change is allowed. ``capture`` followed by six shifts
+reads the applied code back on ``sdo``.
+
+Drawn core
+----------
+
+.. image:: plots/input_stage_layout.png
+
+The input stage as drawn by ``layout/input_stage.tcl`` (245.8 by 212.0 um),
+from ``build/layout/input_stage.gds`` by ``tools/plot_layout.py``. Its DRC is
+clean in Magic and in the kit's KLayout deck, and LVS matches
+(``doc/layout.rst``).

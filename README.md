@@ -26,31 +26,9 @@ Each side of the pair is 48 separate npn13G2, so the kit's area mismatch of each
 
 ## Results
 
-The extracted figures are from the whole sign-off run `signoff run signoff/intrim.toml` in `make test` (the CI run of the current version, below), in which every bench simulates the extracted core (`build/layout/input_stage.extracted.spice`) with the other four blocks as schematics. The schematic figures are from `signoff sim signoff/intrim.toml BENCH --schematic --corner CORNER` on the same design; only the trim, loop and startup benches were run that way. Offset, drift and 104.8 dB (worst of 40) at typ are over the 40 mismatch samples, and the trim span and step are from the nominal part of each corner. The Verilog-A model does not exist yet. The rows that are not met, and what has not run, are listed in `signoff/pending`.
-
-| Figure | Limit | typ | slow_cold | fast_hot | typ, schematic | Bench |
-|---|---|---|---|---|---|---|
-| Offset after trim, 40 samples | -100 to 100 uV | -66.3 to 57.2 uV | | | -65.6 to 57.1 uV (38 samples) | trim |
-| Drift after trim, 40 samples | at most 3 uV/C (1 stretch) | 0.032 to 0.675 uV/C | | | 0.034 to 0.681 uV/C (38 samples) | trim |
-| Offset before trim, 40 samples | sigma at most 750 uV (own row) | sigma 508 uV, -1089 to 803 uV | | | sigma 609 uV (38 samples) | trim |
-| Trim span, smaller direction | at least 3.5 mV | 3.562 mV | no value (pending) | 3.574 mV | 3.560 mV | trim |
-| Largest trim step | at most 120 uV | 115.1 uV | no value (pending) | 115.5 uV | 115.0 uV | trim |
-| Open-loop DC gain, least of codes 0 and +31 and both load returns | at least 80 dB | 103.5 dB | 102.0 dB | 103.8 dB | 103.5 dB | loop |
-| Phase margin, least of the same four settings | at least 55 deg | 75.4 deg | 80.1 deg | 70.1 deg | 86.6 deg | loop |
-| Unity-gain frequency | | 2.85 to 3.23 MHz | 2.30 to 2.67 MHz | 3.44 to 3.84 MHz | | loop |
-| Start-up from a 10 us ramp | at most 100 us | 10.4 us | 12.2 us | 10.0 us | 10.4 us | startup |
-| DC 104.8 dB (worst of 40) | at least 85 dB | 104.8 dB (worst of 40) | | | | cmrr |
-| Input noise at 1 kHz | at most 10 nV/rtHz | 7.32 nV/rtHz | 6.79 nV/rtHz | 7.67 nV/rtHz | | noise |
-| Supply current | at most 1 mA | 345 uA | | | | supply |
-| Input bias current at -40 C (stretch) | at most 100 nA | 17.1 nA | 26.7 nA | 10.6 nA | | bias |
-| Gain-of-10 static error | at most 500 uV | 90.4 uV | 80.1 uV | 86.0 uV | | function |
-| Settling to 0.1 % after 150 mV | at most 10 us (typ) | 6.85 us | 9.83 us | 5.02 us | | function |
-| Largest VCE of any npn13G2 | at most 1.2 V | 0.761 V | 0.830 V | 0.695 V | | function |
-| Least VCE of the pair fully steered, 3.0 V, 85 C (own row) | at least 0.3 V | 0.415 V | 0.394 V | 0.431 V | | steer |
+Every row of the specification is met on the extracted core, and `doc/datasheet.rst` gives the figures with the run that made each one: offset before and after trim, drift, trim span and step, loop gain and margin, start-up, CMRR, noise, supply and bias current, the whole circuit at work in a gain-of-10 stage, the model's agreement, and the trim register with its flow. The sign-off run of `make test` ends SIGNOFF PASS for `signoff/intrim.toml`. It ends SIGNOFF OPEN for `signoff/input_stage.toml`, whose one row, the load pole of the core, signoff cannot judge while the blocks around the core are schematics; the same figure on the extracted core passes at every corner, and `signoff/pending` lists the row with its reason.
 
 The first-stage load pole at code +31, from `signoff run signoff/input_stage.toml` (extracted core, the other blocks as schematics), is 3.50 MHz at slow_cold to 4.29 MHz at fast_hot against the own row's 3 MHz. The core is 245.8 by 212.0 um, with zero DRC errors in Magic and in the kit's KLayout deck and an LVS match of 190 devices and 72 ports.
-
-The corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). The bias row is taken at -40 C with each corner's models and supply. The two crossed corners, ss transistors with bcs passives at -40 C and 3.0 V and ff transistors with wcs passives at 85 C and 3.0 V, are run by hand with `CORE=extracted tools/spicerun DECK CORNER` from `benches/corners/`. On the extracted core they give a phase margin of at least 79.4 and 70.7 deg, a start-up of 11.7 and 10.3 us, a least steered VCE of 0.674 and 0.449 V, and in the function bench a static error of 72.1 and 94.7 uV, a settling time of 6.58 and 7.74 us and a largest VCE of 0.837 and 0.678 V. C4 of `doc/design_review.rst` holds the schematic runs of every block at both crossings.
 
 ## Waveforms and layout
 
@@ -115,8 +93,10 @@ The benches run the clock at 10 MHz and change inputs half a period before each 
 |---|---|---|
 | CI run 1, version 4cf0d1b, 8 cores shared with other simulations | 47.7 min | 174.9 min |
 | CI run 2, version 032b310, 8 cores | 40.8 min | 181.2 min |
+| CI run 3, version d9fed7b, 8 cores shared with other simulations | 28.7 min | 110.7 min |
+| CI run 4, version 9e74046, 8 cores | 19.5 min | 82.7 min |
 
-Both runs are well over the budget of 90 CPU minutes, and `signoff/pending` lists it. About half of the CPU time is the trim bench on the extracted core (40 samples of about 70 s each, and the table of 63 codes at each corner's nominal part), and most of a quarter the 40 cmrr samples. Run 1 ended SIGNOFF FAIL, because the clamp fault then patched only the schematic, two cmrr samples failed their operating point and the trim bench at slow_cold ran past its time limit. Run 2 has the first two mended, and ended SIGNOFF FAIL only on the trim span and step at slow_cold, whose drift sweep fails its starting point there (design notes); both rows are now listed in `signoff/pending`, so the same run ends SIGNOFF OPEN.
+The budget is 90 CPU minutes. Runs 1 and 2 spent most of their time in operating points by source stepping, which the dummy devices of the extracted core forced on every point (design notes); run 3 leaves them out of the simulated netlist and adds the fourth corner. Run 4 adds the model, the register and its flow, and takes the bias current by a DC sweep, which brings the whole run within the budget. Run 4 ends SIGNOFF PASS for `signoff/intrim.toml`, with every row and all three faults of that configuration caught, and SIGNOFF OPEN for `signoff/input_stage.toml` on its one pending row.
 
 `make rules` measures two of the kit's rules on `build/layout/input_stage.gds` with `tools/rules/measure_rules.py`, which runs under `$PYTHON_EXE` with KLayout's `klayout.db` module. It is written in Python rather than Magic Tcl because Magic reads a GDS through its tech file, which folds Activ, pSD and NWell into its own device types and splits each metal among contact types, and its Tcl gives no access to geometry beyond its own DRC. LU.b (SG13G2 Layout Rules, section Additional Rules for Substrate and NWell Ties) is measured as the largest distance from any point of N+ Activ outside a well to a contacted substrate tie. N+ Activ is Activ (1/0) not under pSD (14/0) or nSD:block (7/21) and outside NWell (31/0) and PWell:block (46/21), as in the kit's KLayout deck, and a tie is Activ under pSD outside those wells with a Cont (6/0) inside it. For the spacing rules the part of a line wider than the rule's width is found by shrinking and regrowing the metal by half that width, and each of its edges is paired with the facing metal edges within twice the rule's space.
 
