@@ -11,9 +11,10 @@ sign-magnitude on six pins, from -31 to +31, held by the host-side register
 ``trim_reg``.
 
 Unless a row says otherwise, every figure comes from ``signoff run
-signoff/intrim.toml`` in ``make test`` on a clean clone of version 9e74046.
+signoff/intrim.toml`` in ``make test`` on a clean clone of version 66ebeb4.
 That run simulates the drawn and extracted input stage with the other four
-blocks as schematics (written "extracted" below). Offset, drift and CMRR are
+blocks as schematics (written "extracted" below). No figure of the schematic
+core is given, because the extracted core replaces it in every bench. Offset, drift and CMRR are
 over 40 mismatch samples at typ. The other rows are taken at the four
 corners below, and minimum and maximum are over the corners.
 
