@@ -22,7 +22,7 @@ Intrim is a bipolar-input precision operational amplifier hard macro on IHP SG13
 
 Each collector load is a 20 kOhm top resistor followed by a string of 31 rppd segments, 20 um wide, whose values grow geometrically so that every code step moves the offset by the same amount. The collector current enters its string at one tap through one PMOS switch, and the second stage senses the far end of the string, so the switch resistance never enters the trimmed ratio. The code is sign-magnitude, c = (1 - 2 TS) TM, from -31 to +31. A positive code loads side N (the half whose base is INN) and lowers the offset, taken as V(OUT) - V(INP) in a follower.
 
-Each side of the pair is 48 separate npn13G2, so the kit's area mismatch of each device averages out to an untrimmed offset of about 0.6 mV sigma. A clamp on each cascode drain, an hv NMOS whose gate is the top tap of the other string, is off in normal operation and holds the drain 1.2 V below VDD once a large differential input steers the whole tail into one side, so the pair stays out of saturation at 85 C and 3.0 V. The input stage is the drawn core (`layout/input_stage.tcl`, described in `doc/layout.rst`), and every sign-off bench simulates its extracted netlist.
+Each side of the pair is 48 separate npn13G2, so the kit's area mismatch of each device averages out to an untrimmed offset of about 0.5 mV sigma (datasheet). A clamp on each cascode drain, an hv NMOS whose gate is the top tap of the other string, is off in normal operation and holds the drain 1.2 V below VDD once a large differential input steers the whole tail into one side, so the pair stays out of saturation at 85 C and 3.0 V. The input stage is the drawn core (`layout/input_stage.tcl`, described in `doc/layout.rst`), and every sign-off bench simulates its extracted netlist.
 
 ## Results
 
