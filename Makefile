@@ -84,10 +84,11 @@ build/model/intrim_va.osdi: model/intrim.va
 	mkdir -p build/model
 	$(OPENVAF) model/intrim.va -o $@
 
-# production trim of 1000 model parts drawn about the model bench's parameters at typ
+# production trim of 1000 model parts about the model bench's parameters at typ, with the spreads of the
+# trim bench's samples in a sign-off run (SIGNOFF_RUN) and of mismatch draws made with their headers
 yield: model
-	$(SIGNOFF) sim $(CONFIG) model --corner typ --out build/yield/bench
-	$(TCLSH) tools/yield.tcl build/yield/bench/spec/model/typ/parameters.txt build/model/intrim_va.osdi build/yield
+	$(SIGNOFF) sim -j 1 $(CONFIG) model --corner typ --out build/yield/bench
+	$(TCLSH) tools/yield.tcl build/yield/bench/spec/model/typ $(SIGNOFF_RUN) build/model/intrim_va.osdi build/yield
 
 # trim register for the d_cosim benches, compiled for Icarus
 IVERILOG ?= iverilog

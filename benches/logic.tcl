@@ -187,7 +187,7 @@ proc ::intrim::logic::static_deck {vdd} {
         foreach pin {ts tm4 tm3 tm2 tm1 tm0} level [bits $code] {
             lappend lines "alter v$pin dc=[expr {$level * $vdd}]"
         }
-        lappend lines "op" "let vos_uv = (v(out) - v(inp))*1e6" "echo static $code vos_uv=\$&vos_uv"
+        lappend lines "op" "let vos_uv = (v(out) - v(mid))*1e6" "echo static $code vos_uv=\$&vos_uv"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
@@ -211,7 +211,7 @@ proc ::intrim::logic::cosim_deck {vdd count first_ns window_ns} {
         lappend lines "r$pin ${pin}_drive $pin 1k"
     }
     set end_ns [expr {$first_ns + $count * $window_ns}]
-    lappend lines ".control" "set noaskquit" "tran 20n ${end_ns}n 0 20n" "let vos_uv = (v(out) - v(inp))*1e6"
+    lappend lines ".control" "set noaskquit" "tran 20n ${end_ns}n 0 20n" "let vos_uv = (v(out) - v(mid))*1e6"
     set edges [list 500]
     for {set index 0} {$index < $count} {incr index} {
         lappend edges [expr {$first_ns + $index * $window_ns}]

@@ -37,8 +37,8 @@ set noaskquit
 option reltol=1e-4 gminsteps=0
 tran 100n 27u 0 100n
 
-* offset before the shift and at the end, in steps of VT ln(1.0045) (116 uV at 27 C)
-let vos = v(out) - v(inp)
+* offset as a tester reads it, before the shift and at the end, in steps of VT ln(1.0045) (116 uV at 27 C)
+let vos = v(out) - v(mid)
 meas tran vos_before avg vos from=2u to=3u
 meas tran vos_after avg vos from=26u to=27u
 meas tran celsius avg v(temperature) from=2u to=3u

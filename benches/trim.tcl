@@ -12,6 +12,9 @@ proc need {name} {
     return $::env($name)
 }
 
+# the specification's limit on the offset after trim
+set limit_uv 100.0
+
 set folder [need SIGNOFF_DIR]
 set part [need SIGNOFF_CORNER]
 set whole 1
@@ -25,7 +28,7 @@ set setup [dict create \
     vdd [need SIGNOFF_VDD] folder $folder part $part \
     trimlog [file join $folder trim.log] whole $whole]
 
-if {[catch {intrim::trim::procedure $setup} result]} {
+if {[catch {intrim::trim::procedure $setup $limit_uv} result]} {
     puts stderr "trim bench: $result"
     exit 1
 }
@@ -36,7 +39,7 @@ if {[dict exists $result table]} {
     }
 }
 foreach name {first_step_plus_uv first_step_minus_uv offset_untrimmed_uv offset_trimmed_uv
-              drift_uv_per_c span_mv step_max_uv} {
+              ios_drop_uv drift_uv_per_c span_mv step_max_uv} {
     if {[dict exists $result $name]} {
         puts [format "%s = %.6g" $name [dict get $result $name]]
     }

@@ -107,6 +107,15 @@ test deck-static {the static deck visits all 63 codes} -body {
         [regexp {alter vts dc=3.3\nalter vtm4 dc=0.0\nalter vtm3 dc=0.0\nalter vtm2 dc=0.0\nalter vtm1 dc=3.3\nalter vtm0 dc=0.0\nop\n[^\n]*\necho static -2 } $deck]
 } -result {63 1 1}
 
+test deck-reading {both decks read V(OUT) - V(MID) of a follower with equal source resistances} -body {
+    set readings {}
+    foreach deck [list [intrim::logic::static_deck 3.3] [intrim::logic::cosim_deck 3.3 2 12000 20000]] {
+        lappend readings [lsort -unique [regexp -all -inline -line {let vos_uv = \(.*$} $deck]] \
+            [regexp -all -inline -line {^rsource_\S+ \S+ \S+ \S+$} $deck]
+    }
+    set readings
+} -result {{{let vos_uv = (v(out) - v(mid))*1e6}} {{rsource_p mid inp 1k} {rsource_n out inn 1k}} {{let vos_uv = (v(out) - v(mid))*1e6}} {{rsource_p mid inp 1k} {rsource_n out inn 1k}}}
+
 # judging the model run
 
 proc judge_case {name {tolerance 2.0}} {

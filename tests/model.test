@@ -234,6 +234,90 @@ test largest-missing {a code missing from one table is rejected} -body {
     intrim::model::largest_difference {0 5.0 1 -3.0} {0 5.0}
 } -returnCodes error -result {the amplifier table has no code 1}
 
+# sign-off samples
+
+# A run folder of the trim bench at typ with a sample for each offset, the
+# seed of each being ten more than its index.
+proc sample_run {name offsets} {
+    set run [makeDirectory $name]
+    set index 0
+    foreach offset $offsets {
+        incr index
+        set folder [file join $run spec trim typ_sample_$index]
+        file mkdir $folder
+        foreach {file text} [list command.log "best_code = 3\noffset_untrimmed_uv = $offset\ncodes_measured = 4\n" \
+                header.spice "* typ sample $index\n.option seed=[expr {$index + 10}] method=gear trtol=1\n" \
+                cells.spice "* cells\n"] {
+            set handle [open [file join $folder $file] w]
+            puts -nonewline $handle $text
+            close $handle
+        }
+    }
+    return $run
+}
+
+test samples-read {every sample gives its offset and its seed in order} -body {
+    set samples [intrim::model::trim_samples [sample_run run_good {-312.5 48.25 1000.0}] 3]
+    lmap sample $samples {list [dict get $sample offset_uv] [dict get $sample seed] [file tail [dict get $sample folder]]}
+} -cleanup {
+    removeDirectory run_good
+} -result {{-312.5 11 typ_sample_1} {48.25 12 typ_sample_2} {1000.0 13 typ_sample_3}}
+
+test samples-count {a run with fewer samples than the sign-off takes is rejected} -body {
+    intrim::model::trim_samples [sample_run run_short {-312.5 48.25}] 3
+} -cleanup {
+    removeDirectory run_short
+} -returnCodes error -match glob -result {*run_short/spec/trim: 2 samples at typ where 3 were expected}
+
+test samples-gap {a run with a gap in its samples is rejected} -body {
+    set run [sample_run run_gap {-312.5 48.25 1000.0}]
+    file rename [file join $run spec trim typ_sample_2] [file join $run spec trim typ_sample_4]
+    intrim::model::trim_samples $run 3
+} -cleanup {
+    removeDirectory run_gap
+} -returnCodes error -match glob -result {*run_gap/spec/trim/typ_sample_2: no such folder}
+
+test samples-missing-run {a folder without a trim bench is rejected} -body {
+    intrim::model::trim_samples [makeDirectory run_empty] 3
+} -cleanup {
+    removeDirectory run_empty
+} -returnCodes error -match glob -result {*run_empty/spec/trim: no such folder, so the run holds no trim bench}
+
+test samples-garbled {a cut figure is rejected with its line} -body {
+    set run [sample_run run_garbled {-312.5 48.2e 1000.0}]
+    intrim::model::trim_samples $run 3
+} -cleanup {
+    removeDirectory run_garbled
+} -returnCodes error -match glob -result {*typ_sample_2/command.log:2: offset_untrimmed_uv is not a number: 48.2e}
+
+test samples-twice {a figure printed twice is rejected} -body {
+    set run [sample_run run_twice {-312.5 48.25 1000.0}]
+    set handle [open [file join $run spec trim typ_sample_3 command.log] a]
+    puts $handle "offset_untrimmed_uv = 998.0"
+    close $handle
+    intrim::model::trim_samples $run 3
+} -cleanup {
+    removeDirectory run_twice
+} -returnCodes error -match glob -result {*typ_sample_3/command.log: offset_untrimmed_uv is printed 2 times, not once}
+
+test samples-no-log {a sample without its command log is rejected} -body {
+    set run [sample_run run_no_log {-312.5 48.25 1000.0}]
+    file delete [file join $run spec trim typ_sample_1 command.log]
+    intrim::model::trim_samples $run 3
+} -cleanup {
+    removeDirectory run_no_log
+} -returnCodes error -match glob -result {*typ_sample_1/command.log: no such file}
+
+test samples-no-seed {a sample whose header has no seed is rejected} -body {
+    set run [sample_run run_no_seed {-312.5 48.25 1000.0}]
+    set handle [open [file join $run spec trim typ_sample_2 header.spice] w]
+    puts $handle "* typ sample 2\n.option method=gear"
+    close $handle
+    intrim::model::trim_samples $run 3
+} -cleanup {
+    removeDirectory run_no_seed
+} -returnCodes error -match glob -result {*typ_sample_2/header.spice: no seed}
+
 # decks
 
 # The analyses of a deck, each with whether a destroy all came since the one before.
@@ -267,6 +351,27 @@ test deck-later-level {the sense level follows temperature in rising order} -bod
     regexp -line {^bsense sense 0 v = (.*)$} $text -> level
     set level
 } -result {pwl(temper, -40, 2.9, 27, 2.77, 85, 2.66)}
+
+test deck-draws {the decks of a mismatch draw hold operating points alone, each on a fresh plot} -body {
+    set strings [intrim::model::string_deck h.spice n.spice 3.3]
+    set later [intrim::model::later_offset_deck h.spice n.spice 3.3 {{27 2.77}}]
+    list [fresh_analyses $strings] [fresh_analyses $later] \
+        [regexp -all -line {^echo "record taps code=(31|-31) log1=\$&log1 .* log31=\$&log31"$} $strings] \
+        [regexp -all -line {^echo "record later later_uv=} $later]
+} -result {{{op 1} {op 1}} {{op 1}} 2 1}
+
+test deck-draw-sides {the string deck loads side n at +31 and side p at -31} -body {
+    set lines [split [intrim::model::string_deck h.spice n.spice 3.3] \n]
+    set first [lsearch $lines "alter vts dc=0"]
+    set second [lsearch $lines "alter vts dc=3.3"]
+    list [expr {$first < $second}] [lsearch -inline -glob $lines "let log31 = *(v(vdd) - v(tn31))*"] \
+        [lsearch -inline -glob $lines "let log31 = *(v(vdd) - v(tp31))*"]
+} -result {1 {let log31 = ln((v(vdd) - v(tn31)) / (v(vdd) - v(tn0))) * 1e6} {let log31 = ln((v(vdd) - v(tp31)) / (v(vdd) - v(tp0))) * 1e6}}
+
+test tap-logs {the tap logs of a side read back in natural units} -body {
+    set logs [intrim::model::tap_logs x [records_of model_input.log] -31]
+    list [dict size $logs] [near [dict get $logs 31] [expr {31 * log(1.004)}] 1e-6]
+} -result {31 1}
 
 test deck-clear {each value of the input deck is cleared to the sentinel before its operating point} -body {
     set text [intrim::model::input_deck h.spice n.spice 3.3]
@@ -304,8 +409,8 @@ proc model_setup {} {
 }
 
 # The follower offset from the equations, written out again: the pair's PTAT
-# part, the later stages over the first-stage gain at the code, and the base
-# current of INN through its 1 kOhm.
+# part, the later stages over the first-stage gain at the code, and the
+# offset current through the equal 1 kOhm sources, read as V(OUT) - V(MID).
 proc expected_uv {code temp} {
     dict with ::parameters {}
     set kelvin [expr {$temp + 273.15}]
@@ -321,7 +426,7 @@ proc expected_uv {code temp} {
     }
     set g1 [expr {$gain1 * 2.0 * $loaded / (1.0 + $loaded)}]
     set later [expr {($vos_later + $vos_later_tc * ($kelvin - $tref)) / $g1}]
-    set bias [expr {$ib * exp($ib_exp * (1.0 - $tref / $kelvin)) * $inn_share}]
+    set bias [expr {$ib * exp($ib_exp * (1.0 - $tref / $kelvin)) * ($inn_share - (2.0 - $inn_share))}]
     return [expr {($pair * $kelvin / $tref + $later + $bias * 1e3) * 1e6}]
 }
 
@@ -338,7 +443,7 @@ test va-codes {the follower of the trim bench at every kind of code} -body {
             lappend misses [format "%+d: %.3f against %.3f" $code [dict get $table $code] [expected_uv $code 27]]
         }
     }
-    list [near [dict get $table 0] 265.0 0.05] $misses
+    list [near [dict get $table 0] 225.0 0.05] $misses
 } -result {1 {}}
 
 test va-drift {the verify run's temperatures follow the equations} -body {
@@ -362,7 +467,7 @@ test va-open-pins {open pins read code 0 and a driven pin draws under 1 uA} -bod
         ".include [file join $::work top.spice]" "vsupply vdd 0 3.3" "vmid mid 0 1.65" \
         "rsource_p mid inp 1k" "rsource_n out inn 1k" \
         "xamp vdd 0 inp inn out ts tm4 tm3 tm2 tm1 tm0 intrim" "rload out mid 10k" \
-        "vtm0 tm0 0 3.3" ".control" "op" "let vos_uv = (v(out) - v(inp)) * 1e6" \
+        "vtm0 tm0 0 3.3" ".control" "op" "let vos_uv = (v(out) - v(mid)) * 1e6" \
         "let pin_ua = -i(vtm0) * 1e6" "echo \"record pins vos_uv=\$&vos_uv pin_ua=\$&pin_ua\"" \
         ".endc" ".end"] \n]
     set log [intrim::trim::simulate $::work pins $deck]

@@ -4,6 +4,10 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require intrim::trim
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
+set temporary [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary intrim-trim-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
 
 proc case {name} {
     return [file join $::cases $name]
@@ -159,7 +163,14 @@ test deck-point {each table point clears its sentinel on a fresh plot before its
     set at [lsearch $lines "destroy all"]
     list [lrange $lines $at [expr {$at + 4}]] [lsearch -inline -glob $lines "echo *"] \
         [lsearch -inline -glob $lines "alter vtm0 *"] [lsearch -inline -glob $lines "alter vtm1 *"]
-} -result {{{destroy all} {let vos_uv = -9.99e9} {option temp=85} {alter vret dc=0} {alter vts dc=3.3}} {echo "point code=-3 temp=85 load=vss vos_uv=$&vos_uv"} {alter vtm0 dc=3.3} {alter vtm1 dc=3.3}}
+} -result {{{destroy all} {let vos_uv = -9.99e9} {let temp_now = -9.99e9} {option temp=85} {alter vret dc=0}} {echo "point code=-3 temp=$&temp_now load=vss vos_uv=$&vos_uv"} {alter vtm0 dc=3.3} {alter vtm1 dc=3.3}}
+
+test deck-reading {the table reads V(OUT) - V(MID) and the temperature that the circuit reports} -body {
+    set lines [split [intrim::trim::table_deck h.sp n.sp t.sp 3.3 {{5 27 mid}}] \n]
+    set at [lsearch $lines op]
+    list [lrange $lines $at [expr {$at + 2}]] [lsearch -inline -glob $lines "rsource_*"] \
+        [lsearch -all -inline -glob $lines "rsource_*"]
+} -result {{op {let vos_uv = (v(out) - v(mid)) * 1e6} {let temp_now = v(temperature)}} {rsource_p mid inp 1k} {{rsource_p mid inp 1k} {rsource_n out inn 1k}}}
 
 test deck-load {an unknown load is rejected} -body {
     intrim::trim::table_deck h.sp n.sp t.sp 3.3 {{0 27 vdd}}
@@ -167,10 +178,17 @@ test deck-load {an unknown load is rejected} -body {
 
 test deck-verify {the verify run measures 27 C and sweeps from 25 C both ways for each load at its code} -body {
     set lines [split [intrim::trim::verify_deck h.sp n.sp t.sp 3.0 -17 {mid vss}] \n]
+    set at [lsearch $lines "*let vos_uv = vos_all*"]
     list [lsearch -all -inline -regexp $lines {^(op|dc temp .*)$}] [lsearch -all -inline -glob $lines "alter vret *"] \
         [lsearch -inline -glob $lines "vts *"] [lsearch -inline -glob $lines "vtm0 *"] \
-        [lindex $lines [expr {[lsearch $lines "*let vos_uv = vos_all*"] - 1}]]
-} -result {{op {dc temp 25 -40 -5} {dc temp 25 85 30} op {dc temp 25 -40 -5} {dc temp 25 85 30}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {  let vos_uv = -9.99e9}}
+        [lrange $lines [expr {$at - 3}] [expr {$at - 1}]]
+} -result {{op {dc temp 25 -40 -5} {dc temp 25 85 30} op {dc temp 25 -40 -5} {dc temp 25 85 30}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {{  let vos_uv = -9.99e9} {  let input_uv = -9.99e9} {  let temp_now = -9.99e9}}}
+
+test deck-verify-both {every verify point prints the tester's reading beside the input offset} -body {
+    set lines [split [intrim::trim::verify_deck h.sp n.sp t.sp 3.3 2 {mid}] \n]
+    list [lsearch -all -inline -glob $lines "let *_all = *"] [lsearch -all -inline -regexp $lines {^let (vos|input)_uv = \(}] \
+        [lsort -unique [lmap line [lsearch -all -inline -glob $lines "*echo *"] {string trim $line}]]
+} -result {{{let vos_all = (v(out) - v(mid)) * 1e6} {let input_all = (v(inn) - v(inp)) * 1e6} {let temps_all = v(temperature)} {let vos_all = (v(out) - v(mid)) * 1e6} {let input_all = (v(inn) - v(inp)) * 1e6} {let temps_all = v(temperature)}} {{let vos_uv = (v(out) - v(mid)) * 1e6} {let input_uv = (v(inn) - v(inp)) * 1e6}} {{echo "point code=2 temp=$&temp_now load=mid vos_uv=$&vos_uv input_uv=$&input_uv"}}}
 
 # code search on synthetic tables
 
@@ -227,4 +245,116 @@ test search-zero {a part already within half a step stays at code 0} -body {
     search_of [linear_table 40.0 115.0]
 } -result {0 0 3}
 
+# the production procedure on canned runs
+
+# A simulator that answers every table deck with one log and the verify
+# deck with another, both from tests/cases.
+proc canned {table verify folder name text} {
+    return [case [expr {$name eq "verify" ? $verify : $table}]]
+}
+
+proc trim_part {log part table verify} {
+    set setup [dict create header h.sp netlist n.sp top t.sp vdd 3.3 folder [temporaryDirectory] \
+        part $part trimlog $log whole 0 simulator [list canned $table $verify]]
+    return [intrim::trim::procedure $setup 100.0]
+}
+
+proc fresh_log {} {
+    set path [file join [temporaryDirectory] parts.log]
+    file delete $path
+    return $path
+}
+
+proc log_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [string trim $text]
+}
+
+test part-pass {a part within the limit is logged as a pass with the run's own temperature} -body {
+    set log [fresh_log]
+    set figures [trim_part $log good part_good_table.log part_good_verify.log]
+    list [log_text $log] [dict get $figures status] [near [dict get $figures ios_drop_uv] 2.5] \
+        [near [dict get $figures drift_uv_per_c] [expr {70.0 / 300.145}] 1e-4] \
+        [dict get $figures offset_untrimmed_uv]
+} -result {{part=good status=pass reason=within-limit code=+10 residual_uv=+70.000 temp=26.995 limit_uv=100} pass 1 1 1570.0}
+
+test part-over-limit {a residual over the limit at the best code inside the span is a fail} -body {
+    set log [fresh_log]
+    set figures [trim_part $log limit part_limit_table.log part_limit_verify.log]
+    list [log_text $log] [dict get $figures status] [dict get $figures reason]
+} -result {{part=limit status=fail reason=over-limit code=-4 residual_uv=-130.000 temp=27 limit_uv=100} fail over-limit}
+
+test part-beyond-span {an offset that code +31 cannot reach is a fail beyond the span} -body {
+    set log [fresh_log]
+    set figures [trim_part $log span part_span_table.log part_span_verify.log]
+    list [log_text $log] [dict get $figures status] [near [dict get $figures ios_drop_uv] 5.1]
+} -result {{part=span status=fail reason=beyond-span code=+31 residual_uv=+1406.200 temp=27 limit_uv=100} fail 1}
+
+test part-simulation-failed {a failed verify run is logged as a fail before its error goes on} -body {
+    set log [fresh_log]
+    set status [catch {trim_part $log failed part_good_table.log part_failed_verify.log} message options]
+    list $status [dict get $options -errorcode] [regexp {part_failed_verify\.log:[0-9]+: .*sentinel} $message] [log_text $log]
+} -result {1 {INTRIM TRIM simulation-failed} 1 {part=failed status=fail reason=simulation-failed code=+10 residual_uv=none temp=none limit_uv=100}}
+
+test part-log-garbled {a verify log with a cut line is logged as unreadable} -body {
+    set log [fresh_log]
+    set status [catch {trim_part $log garbled part_good_table.log part_garbled_verify.log} message]
+    list $status [regexp {part_garbled_verify\.log:[0-9]+: garbled point line} $message] [log_text $log]
+} -result {1 1 {part=garbled status=fail reason=log-unreadable code=+10 residual_uv=none temp=none limit_uv=100}}
+
+test part-log-missing {a search run that left no log is logged as unreadable, before any code} -body {
+    set log [fresh_log]
+    set status [catch {trim_part $log missing no_such_table.log part_good_verify.log} message]
+    list $status [regexp {no_such_table\.log: no such log} $message] [log_text $log]
+} -result {1 1 {part=missing status=fail reason=log-unreadable code=none residual_uv=none temp=none limit_uv=100}}
+
+test part-reversed {a reversed sign bit is logged as a fail} -body {
+    set log [fresh_log]
+    catch {trim_part $log reversed table_reversed.log part_good_verify.log}
+    log_text $log
+} -result {part=reversed status=fail reason=sign-reversed code=none residual_uv=none temp=none limit_uv=100}
+
+test part-one-line-each {every part of a run gets exactly one line, in order} -body {
+    set log [fresh_log]
+    trim_part $log first part_good_table.log part_good_verify.log
+    catch {trim_part $log second part_good_table.log part_failed_verify.log}
+    trim_part $log third part_span_table.log part_span_verify.log
+    lmap part [intrim::trim::read_log $log] {list [dict get $part part] [dict get $part status] [dict get $part code]}
+} -result {{first pass 10} {second fail 10} {third fail 31}}
+
+test part-limit-argument {the limit is the procedure's argument} -body {
+    set log [fresh_log]
+    set setup [dict create header h.sp netlist n.sp top t.sp vdd 3.3 folder [temporaryDirectory] \
+        part good trimlog $log whole 0 simulator [list canned part_good_table.log part_good_verify.log]]
+    list [dict get [intrim::trim::procedure $setup 50.0] reason] [dict get [intrim::trim::procedure $setup 140.0] status]
+} -result {over-limit pass}
+
+test read-log-fields {a part line reads back with none as empty} -body {
+    set log [fresh_log]
+    intrim::trim::log_part $log p7 fail simulation-failed "" "" "" 100
+    intrim::trim::log_part $log p8 pass within-limit -3 -41.25 27 100
+    intrim::trim::read_log $log
+} -result {{part p7 status fail reason simulation-failed code {} residual_uv {} temp {} limit_uv 100.0} {part p8 status pass reason within-limit code -3 residual_uv -41.25 temp 27.0 limit_uv 100.0}}
+
+test read-log-garbled {a part line without its status is rejected} -body {
+    set log [fresh_log]
+    set handle [open $log w]
+    puts $handle "part=typ code=+1 residual_uv=+3.000 temp=27"
+    close $handle
+    intrim::trim::read_log $log
+} -returnCodes error -match regexp -result {parts\.log:1: garbled part line}
+
+test ios-drop-missing {a verify point without the input offset is rejected} -body {
+    intrim::trim::ios_drop_uv x [verify_of verify_falling.log] 11
+} -returnCodes error -match glob -result {x:*: the point at code 11, 27 C, load mid gives no input offset}
+
+test read-input-offset {the input offset is read beside the tester's reading} -body {
+    set point [lindex [verify_of part_span_verify.log] 0]
+    list [dict get $point vos_uv] [dict get $point input_uv] [dict get $point temp]
+} -result {1404.0 1398.9 27.0}
+
+file delete [file join [temporaryDirectory] parts.log]
 cleanupTests
+file delete -force $scratch

@@ -79,11 +79,12 @@ proc ::intrim::model::sweep_print {kind vectors first} {
 # The input stage with its switches, the reference that biases it and the
 # second stage that loads its sense nodes. A servo moves INN until the sense
 # nodes are equal, and opens above a microhertz for the first-stage gain.
-# Codes 0, +31 and -31 give the pair's offset with its slope each way, and
-# the taps of the fully loaded string give every code's load ratio.
-proc ::intrim::model::input_deck {header netlist vdd} {
+# Both inputs see 1 kOhm, as in the trim follower. The offsets are read as
+# V(INN) - V(INP) at the pins, which is what the model's vos_pair means,
+# because the model adds its own base currents through the fixture's
+# resistors.
+proc ::intrim::model::input_fixture {header netlist vdd} {
     variable pins
-    variable taps
     set half [expr {$vdd / 2.0}]
     set lines [list "* intrim input stage, trim switches, bias and second-stage load" \
         ".include \"$header\"" ".include \"$netlist\"" \
@@ -104,27 +105,42 @@ proc ::intrim::model::input_deck {header netlist vdd} {
         lappend lines "v$pin ${pin}_drive 0 0" "r$pin ${pin}_drive $pin 1k"
     }
     lappend lines ".control" "set noaskquit" "option gminsteps=0 noopiter" "option temp=27"
+    return $lines
+}
+
+# The tap logs of the fully loaded string of a side (code +31 for n, -31
+# for p), from the operating point that the lines before leave.
+proc ::intrim::model::tap_lines {code} {
+    variable taps
+    set side [expr {$code > 0 ? "n" : "p"}]
+    set logs {}
+    set lines {}
+    for {set tap 1} {$tap <= $taps} {incr tap} {
+        lappend logs log$tap
+        lappend lines "let log$tap = ln((v(vdd) - v(t$side$tap)) / (v(vdd) - v(t${side}0))) * 1e6"
+    }
+    lappend lines [echo taps code=$code $logs]
+    return [list $logs $lines]
+}
+
+# Codes 0, +31 and -31 give the pair's offset with its slope each way, and
+# the taps of the fully loaded string give every code's load ratio.
+proc ::intrim::model::input_deck {header netlist vdd} {
+    variable taps
+    set lines [input_fixture $header $netlist $vdd]
 
     foreach code [list 0 $taps -$taps] {
-        set side [expr {$code > 0 ? "n" : "p"}]
         set logs {}
+        set tap_lines {}
         if {$code != 0} {
-            for {set tap 1} {$tap <= $taps} {incr tap} {
-                lappend logs log$tap
-            }
+            lassign [tap_lines $code] logs tap_lines
         }
         set names {difference_uv sense_uv ib_p_na ib_n_na}
         lappend lines "destroy all" {*}[clear [concat $names $logs g1]] {*}[pin_lines $code $vdd] "op" \
             "let difference_uv = (v(inn) - v(inp)) * 1e6" \
             "let sense_uv = (v(tp31) - v(tn31)) * 1e6" \
             "let ib_p_na = i(vbase_p) * 1e9" "let ib_n_na = i(vbase_n) * 1e9" \
-            [echo input code=$code $names]
-        if {$code != 0} {
-            for {set tap 1} {$tap <= $taps} {incr tap} {
-                lappend lines "let log$tap = ln((v(vdd) - v(t$side$tap)) / (v(vdd) - v(t${side}0))) * 1e6"
-            }
-            lappend lines [echo taps code=$code $logs]
-        }
+            [echo input code=$code $names] {*}$tap_lines
         # frequency exists only in an ac plot, so a failed ac leaves g1 at the sentinel
         lappend lines "ac lin 1 1 1" \
             "let g1 = real((v(tp31) - v(tn31)) / (v(inn) - v(inp))) * frequency / frequency" \
@@ -136,6 +152,19 @@ proc ::intrim::model::input_deck {header netlist vdd} {
     return [join $lines \n]\n
 }
 
+# The string deck of a mismatch draw: the tap logs of each side at its full
+# code, two operating points and nothing else.
+proc ::intrim::model::string_deck {header netlist vdd} {
+    variable taps
+    set lines [input_fixture $header $netlist $vdd]
+    foreach code [list $taps -$taps] {
+        lassign [tap_lines $code] logs tap_lines
+        lappend lines "destroy all" {*}[clear $logs] {*}[pin_lines $code $vdd] "op" {*}$tap_lines
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
 # later stages
 
 # The second and output stages with the reference, into 10 kOhm to VDD/2 and
@@ -144,7 +173,7 @@ proc ::intrim::model::input_deck {header netlist vdd} {
 # (a list of {temp volts}). The inductor closes out to the p side at dc, so
 # out sits at VDD/2 plus the later stages' own offset, and opens the loop
 # above a millihertz.
-proc ::intrim::model::later_deck {header netlist vdd sense_points} {
+proc ::intrim::model::later_fixture {header netlist vdd sense_points} {
     variable rload
     set half [expr {$vdd / 2.0}]
     set table {}
@@ -152,7 +181,7 @@ proc ::intrim::model::later_deck {header netlist vdd sense_points} {
         lappend table {*}$point
     }
     set level "pwl(temper, [join $table {, }])"
-    set lines [list "* intrim second and output stages into 10 kOhm and 10 pF" \
+    return [list "* intrim second and output stages into 10 kOhm and 10 pF" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "vsupply vdd 0 $vdd" "vmid mid 0 $half" \
         "xreference vdd 0 nbias pbias ptat_ref" \
@@ -171,13 +200,21 @@ proc ::intrim::model::later_deck {header netlist vdd sense_points} {
         "* without a guess the first point can settle with out2 at vss, the output stage off" \
         ".nodeset v(out)=$half v(feedback)=$half v(out2)=[expr {$vdd - 0.8}]" \
         ".control" "set noaskquit" "option gminsteps=0" "option temp=27"]
+}
 
+# The later stages' own offset at 27 C alone.
+proc ::intrim::model::later_op_lines {} {
     set names {later_uv out_uv out2_v}
-    lappend lines "destroy all" {*}[clear $names] "op" \
+    return [list "destroy all" {*}[clear $names] "op" \
         "let later_uv = (v(tp31) - v(tn31)) * 1e6" \
         "let out_uv = (v(out) - v(mid)) * 1e6" \
         "let out2_v = v(out2)" \
-        [echo later {} $names]
+        [echo later {} $names]]
+}
+
+proc ::intrim::model::later_deck {header netlist vdd sense_points} {
+    set lines [later_fixture $header $netlist $vdd $sense_points]
+    lappend lines {*}[later_op_lines]
 
     # a failed meas leaves its vector out of the new plot, so the cleared one is printed
     lappend lines "destroy all" {*}[clear {gain23_db corner_db pole_hz}] \
@@ -197,6 +234,13 @@ proc ::intrim::model::later_deck {header netlist vdd sense_points} {
         [echo output {} {y_low y_high}]
 
     lappend lines {*}[sweep_lines later_temp {later_uv "(v(tp31) - v(tn31)) * 1e6"}] ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The later-stage deck of a mismatch draw: its operating point at 27 C alone.
+proc ::intrim::model::later_offset_deck {header netlist vdd sense_points} {
+    set lines [later_fixture $header $netlist $vdd $sense_points]
+    lappend lines {*}[later_op_lines] ".endc" ".end"
     return [join $lines \n]\n
 }
 

@@ -143,16 +143,23 @@ proc ::intrim::model::input_values {path records} {
         }
     }
     foreach side {n p} code [list $taps -$taps] {
-        set values [record $path $records taps [list code $code]]
-        set logs [dict create]
-        for {set tap 1} {$tap <= $taps} {incr tap} {
-            dict set logs $tap [expr {[value $path $values log$tap] * 1e-6}]
-        }
-        dict set result logs_$side $logs
+        dict set result logs_$side [tap_logs $path $records $code]
     }
     dict set result bias_points [sweep $path $records bias ib_na $sweep_temperatures]
     dict set result sense_points [sweep $path $records bias sense_v $sweep_temperatures]
     return $result
+}
+
+# The natural logs of the tap ratios of the string loaded at a code, as a
+# dict from tap to ln ratio.
+proc ::intrim::model::tap_logs {path records code} {
+    variable taps
+    set values [record $path $records taps [list code $code]]
+    set logs [dict create]
+    for {set tap 1} {$tap <= $taps} {incr tap} {
+        dict set logs $tap [expr {[value $path $values log$tap] * 1e-6}]
+    }
+    return $logs
 }
 
 # The later stages' figures from their records: own offset at the sense

@@ -57,19 +57,21 @@ proc ::intrim::trim::return_volts {load vdd} {
 
 # The table: one operating point a code. Each point is cleared to the
 # sentinel on a fresh plot first, so a failed point can never print its
-# neighbour's value.
+# neighbour's value. The offset is read as a tester reads it, V(OUT) - V(MID),
+# where the equal source resistances cancel the bias currents, and the
+# temperature is the one that the circuit reports.
 proc ::intrim::trim::table_deck {header netlist top vdd points} {
     variable sentinel
     set lines [fixture $header $netlist $top $vdd 0]
     foreach point $points {
         lassign $point code temp load
-        lappend lines "destroy all" "let vos_uv = $sentinel" "option temp=$temp" \
-            "alter vret dc=[return_volts $load $vdd]"
+        lappend lines "destroy all" "let vos_uv = $sentinel" "let temp_now = $sentinel" \
+            "option temp=$temp" "alter vret dc=[return_volts $load $vdd]"
         foreach pin {ts tm4 tm3 tm2 tm1 tm0} level [pin_levels $code $vdd] {
             lappend lines "alter v$pin dc=$level"
         }
-        lappend lines "op" "let vos_uv = (v(out) - v(inp)) * 1e6" \
-            "echo \"point code=$code temp=$temp load=$load vos_uv=\$&vos_uv\""
+        lappend lines "op" "let vos_uv = (v(out) - v(mid)) * 1e6" "let temp_now = v(temperature)" \
+            "echo \"point code=$code temp=\$&temp_now load=$load vos_uv=\$&vos_uv\""
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
@@ -80,22 +82,26 @@ proc ::intrim::trim::table_deck {header netlist top vdd points} {
 # 5 C steps and up to 85 C in 30 C steps, which pass through every drift
 # temperature. A cold operating point from scratch fails at -40 C, and so can
 # one at 35 C, while the sweeps need neither. Every point prints the
-# temperature that the circuit itself reports.
+# tester's reading V(OUT) - V(MID), the input offset V(INN) - V(INP) beside
+# it, and the temperature that the circuit itself reports.
 proc ::intrim::trim::verify_deck {header netlist top vdd code loads} {
     variable sentinel
     set lines [fixture $header $netlist $top $vdd $code]
-    set echo "echo \"point code=$code temp=\$&temp_now load=LOAD vos_uv=\$&vos_uv\""
+    set echo "echo \"point code=$code temp=\$&temp_now load=LOAD vos_uv=\$&vos_uv input_uv=\$&input_uv\""
+    set clear [list "let vos_uv = $sentinel" "let input_uv = $sentinel" "let temp_now = $sentinel"]
     set sweep_print [list "let index = 0" "while index < length(vos_all)" \
-        "  let vos_uv = $sentinel" "  let vos_uv = vos_all\[index\]" \
+        {*}[lmap line $clear {string cat "  " $line}] \
+        "  let vos_uv = vos_all\[index\]" "  let input_uv = input_all\[index\]" \
         "  let temp_now = temps_all\[index\]" "  $echo" "  let index = index + 1" "end"]
     foreach load $loads {
         lappend lines "alter vret dc=[return_volts $load $vdd]" \
-            "destroy all" "let vos_uv = $sentinel" "option temp=27" "op" \
-            "let vos_uv = (v(out) - v(inp)) * 1e6" "let temp_now = v(temperature)" \
-            [string map [list LOAD $load] $echo]
+            "destroy all" {*}$clear "option temp=27" "op" \
+            "let vos_uv = (v(out) - v(mid)) * 1e6" "let input_uv = (v(inn) - v(inp)) * 1e6" \
+            "let temp_now = v(temperature)" [string map [list LOAD $load] $echo]
         foreach sweep {"dc temp 25 -40 -5" "dc temp 25 85 30"} {
             lappend lines "destroy all" $sweep \
-                "let vos_all = (v(out) - v(inp)) * 1e6" "let temps_all = v(temperature)"
+                "let vos_all = (v(out) - v(mid)) * 1e6" "let input_all = (v(inn) - v(inp)) * 1e6" \
+                "let temps_all = v(temperature)"
             foreach line $sweep_print {
                 lappend lines [string map [list LOAD $load] $line]
             }
@@ -120,21 +126,32 @@ proc ::intrim::trim::simulate {folder name text} {
     # stdbuf keeps ngspice's warnings in order with its printed points
     if {[catch {exec -ignorestderr stdbuf -oL ngspice -b $deck >& $log} message]} {
         if {![file exists $log]} {
-            error "$deck: ngspice left no log: $message"
+            stop simulation-failed "$deck: ngspice left no log: $message"
         }
-        error "$log: ngspice failed: [lindex [split $message \n] 0]"
+        stop simulation-failed "$log: ngspice failed: [lindex [split $message \n] 0]"
     }
     if {![file exists $log]} {
-        error "$deck: ngspice left no log"
+        stop simulation-failed "$deck: ngspice left no log"
     }
     return $log
+}
+
+# Runs a deck of the procedure through the setup's simulator, a command
+# prefix that takes a folder, a name and the deck's text and returns the log,
+# or through simulate where the setup names none.
+proc ::intrim::trim::run_deck {setup name text} {
+    set simulator ::intrim::trim::simulate
+    if {[dict exists $setup simulator]} {
+        set simulator [dict get $setup simulator]
+    }
+    return [{*}$simulator [dict get $setup folder] $name $text]
 }
 
 # Runs the points in one fresh ngspice run and returns the log and the
 # points read back, with every wanted point checked present.
 proc ::intrim::trim::measure {setup name points} {
     dict with setup {}
-    set log [simulate $folder $name [table_deck $header $netlist $top $vdd $points]]
+    set log [run_deck $setup $name [table_deck $header $netlist $top $vdd $points]]
     set found [read_points $log]
     foreach point $points {
         lassign $point code temp load
@@ -200,21 +217,60 @@ proc ::intrim::trim::search_run {setup codes} {
 
 # production procedure
 
-# Searches the code at 27 C, verifies it in a fresh run with both loads, and
-# measures drift at that code in the same run. With whole set, the table of
-# every code is measured as well, for the span and the largest step, and its
-# own pick must agree with the search. Returns a dict of the figures. setup
-# holds header, netlist, top, vdd, folder, part, trimlog and whole.
-proc ::intrim::trim::procedure {setup} {
+# Trims one part and logs it: a search at 27 C, the best code verified in a
+# fresh run with both loads, and drift at that code from the same run. With
+# whole set, the table of every code is measured as well, for the span and
+# the largest step, and its own pick must agree with the search. setup holds
+# header, netlist, top, vdd, folder, part, trimlog and whole, and may name a
+# simulator (run_deck). Returns a dict of the figures, with status pass or
+# fail and its reason. A part whose residual exceeds limit_uv fails without
+# an error. A part that stops with an error is logged as failed before the
+# error goes on.
+proc ::intrim::trim::procedure {setup limit_uv} {
+    variable progress [dict create code "" residual "" temp ""]
+    dict with setup {}
+    try {
+        set figures [trim_part $setup]
+    } on error {message options} {
+        set reason error
+        lassign [dict get $options -errorcode] family package code
+        if {$family eq "INTRIM" && $package eq "TRIM"} {
+            set reason $code
+        }
+        log_part $trimlog $part fail $reason [dict get $progress code] \
+            [dict get $progress residual] [dict get $progress temp] $limit_uv
+        return -options $options $message
+    }
+
+    dict with figures {
+        set status pass
+        set reason within-limit
+        if {abs($offset_trimmed_uv) > $limit_uv} {
+            set status fail
+            set reason over-limit
+            if {abs($best_code) == 31 && $offset_trimmed_uv * $offset_untrimmed_uv > 0} {
+                set reason beyond-span
+            }
+        }
+        log_part $trimlog $part $status $reason $best_code $offset_trimmed_uv $trim_temp $limit_uv
+    }
+    dict set figures status $status
+    dict set figures reason $reason
+    return $figures
+}
+
+proc ::intrim::trim::trim_part {setup} {
     variable codes
     variable temperatures
     variable loads
     variable search_runs 0
+    variable progress
     dict with setup {}
 
     set found [search [list ::intrim::trim::search_run $setup]]
     lassign [first_steps search $found] plus minus
     set best [pick $found]
+    dict set progress code $best
     set figures [dict create first_step_plus_uv $plus first_step_minus_uv $minus \
         best_code $best offset_untrimmed_uv [dict get $found 0] \
         codes_measured [dict size $found]]
@@ -222,7 +278,7 @@ proc ::intrim::trim::procedure {setup} {
     if {$whole} {
         set table [measure_codes $setup table $codes]
         if {[pick $table] != $best} {
-            error [format "%s: the whole table picks code %+d where the search picked %+d" \
+            stop search-disagrees [format "%s: the whole table picks code %+d where the search picked %+d" \
                 [file join $folder table.log] [pick $table] $best]
         }
         dict set figures span_mv [span_mv $table]
@@ -230,18 +286,21 @@ proc ::intrim::trim::procedure {setup} {
         dict set figures table $table
     }
 
-    set verify_log [simulate $folder verify [verify_deck $header $netlist $top $vdd $best $loads]]
+    set verify_log [run_deck $setup verify [verify_deck $header $netlist $top $vdd $best $loads]]
     set verify_points [read_points $verify_log]
     require $verify_log $verify_points $best $temperatures $loads
     set again [worst [select $verify_points $best 27 mid]]
     if {abs($again - [dict get $found $best]) > 1.0} {
-        error [format "%s: the fresh run at code %+d reads %.3f uV where the search read %.3f uV" \
+        stop unrepeatable [format "%s: the fresh run at code %+d reads %.3f uV where the search read %.3f uV" \
             $verify_log $best $again [dict get $found $best]]
     }
-    set residual [residual_uv $verify_log $verify_points $best]
-    log_part $trimlog $part $best $residual 27
+    set trimmed [residual_point $verify_log $verify_points $best]
+    dict set progress residual [dict get $trimmed vos_uv]
+    dict set progress temp [dict get $trimmed temp]
 
-    dict set figures offset_trimmed_uv $residual
+    dict set figures offset_trimmed_uv [dict get $trimmed vos_uv]
+    dict set figures trim_temp [dict get $trimmed temp]
+    dict set figures ios_drop_uv [ios_drop_uv $verify_log $verify_points $best]
     dict set figures drift_uv_per_c [drift_uv_per_c $verify_log $verify_points $best]
     return $figures
 }

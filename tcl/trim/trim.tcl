@@ -12,18 +12,25 @@ namespace eval ::intrim::trim {
     variable drift_span_c 125.0
 }
 
+# Raises an error whose code names the reason that the production log gives
+# for a failed part: simulation-failed, log-unreadable, sign-reversed,
+# unrepeatable or search-disagrees.
+proc ::intrim::trim::stop {reason message} {
+    throw [list INTRIM TRIM $reason] $message
+}
+
 # log reading
 
 # The lines of an ngspice log, which must exist and hold something.
 proc ::intrim::trim::log_lines {path} {
-    if {![file exists $path]} {
-        error "$path: no such log"
+    if {![file isfile $path]} {
+        stop log-unreadable "$path: no such log"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
     if {[string trim $text] eq ""} {
-        error "$path: the log is empty"
+        stop log-unreadable "$path: the log is empty"
     }
     return [split $text \n]
 }
@@ -32,20 +39,21 @@ proc ::intrim::trim::log_lines {path} {
 # returns 1 for a line that warns of a failed analysis, 0 otherwise.
 proc ::intrim::trim::screen {path lineno line} {
     if {[regexp -nocase {transient op (started|finished)} $line]} {
-        error "$path:$lineno: an operating point converged only by the transient fallback"
+        stop simulation-failed "$path:$lineno: an operating point converged only by the transient fallback"
     }
     if {![regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small|iteration limit reached|no convergence|singular matrix|gmin stepping failed|source stepping failed} $line]} {
         return 0
     }
     if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-        error "$path:$lineno: ngspice error: [string trim $line]"
+        stop simulation-failed "$path:$lineno: ngspice error: [string trim $line]"
     }
     return 1
 }
 
-# Returns the points of an ngspice log as a list of dicts with keys
-# code, temp, load, vos_uv and line. Any sign that a value is not the circuit's
-# own is an error that names the file and the line.
+# Returns the points of an ngspice log as a list of dicts with keys code,
+# temp, load, vos_uv and line, and input_uv where the point gives it. Any sign
+# that a value is not the circuit's own is an error that names the file and
+# the line.
 proc ::intrim::trim::read_points {path} {
     variable sentinel
 
@@ -62,28 +70,43 @@ proc ::intrim::trim::read_points {path} {
         if {![regexp {^\s*point\M} $line]} {
             continue
         }
-        if {![regexp "^\\s*point code=(-?\[0-9\]+) temp=($number) load=(mid|vss) vos_uv=(\\S+)\\s*\$" \
-                $line -> code temp load value]} {
-            error "$path:$lineno: garbled point line: [string trim $line]"
+        set input ""
+        if {![regexp "^\\s*point code=(-?\[0-9\]+) temp=($number) load=(mid|vss) vos_uv=(\\S+)(?: input_uv=(\\S+))?\\s*\$" \
+                $line -> code temp load value input]} {
+            stop log-unreadable "$path:$lineno: garbled point line: [string trim $line]"
         }
-        if {![regexp "^$number\$" $value] || ![string is double -strict $value]} {
-            error "$path:$lineno: the offset at code $code, $temp C is not a number: $value"
+        if {abs($temp - $sentinel) < 1.0} {
+            stop simulation-failed "$path:$lineno: the temperature at code $code still holds the sentinel, so its analysis failed"
         }
-        if {abs($value - $sentinel) < 1.0} {
-            error "$path:$lineno: the offset at code $code, $temp C still holds the sentinel, so its operating point failed"
+        set point [dict create code $code temp [expr {double($temp)}] load $load]
+        foreach {key text} [list vos_uv $value input_uv $input] {
+            if {$key eq "input_uv" && $text eq ""} {
+                continue
+            }
+            if {![regexp "^$number\$" $text] || ![string is double -strict $text]} {
+                stop log-unreadable "$path:$lineno: the [name_of $key] at code $code, $temp C is not a number: $text"
+            }
+            if {abs($text - $sentinel) < 1.0} {
+                stop simulation-failed "$path:$lineno: the [name_of $key] at code $code, $temp C still holds the sentinel, so its operating point failed"
+            }
+            dict set point $key [expr {double($text)}]
         }
+        dict set point line $lineno
         if {$previous ne "" && $warning_since > [dict get $previous line]
                 && $value == [dict get $previous vos_uv]} {
-            error "$path:$lineno: the offset at code $code, $temp C repeats the point before it after a convergence failure (line $warning_since), so it is stale"
+            stop simulation-failed "$path:$lineno: the offset at code $code, $temp C repeats the point before it after a convergence failure (line $warning_since), so it is stale"
         }
-        set point [dict create code $code temp [expr {double($temp)}] load $load vos_uv [expr {double($value)}] line $lineno]
         lappend points $point
         set previous $point
     }
     if {![llength $points]} {
-        error "$path: the log holds no point line"
+        stop log-unreadable "$path: the log holds no point line"
     }
     return $points
+}
+
+proc ::intrim::trim::name_of {key} {
+    return [dict get {vos_uv offset input_uv {input offset}} $key]
 }
 
 # Checks that every wanted code, temperature and load stands in the points
@@ -93,7 +116,7 @@ proc ::intrim::trim::require {path points codes temperatures loads} {
         foreach temp $temperatures {
             foreach code $codes {
                 if {![llength [select $points $code $temp $load]]} {
-                    error "$path: no point at code $code, $temp C, load $load"
+                    stop log-unreadable "$path: no point at code $code, $temp C, load $load"
                 }
             }
         }
@@ -101,11 +124,15 @@ proc ::intrim::trim::require {path points codes temperatures loads} {
 }
 
 proc ::intrim::trim::select {points code temp load} {
+    return [lmap point [select_points $points $code $temp $load] {dict get $point vos_uv}]
+}
+
+proc ::intrim::trim::select_points {points code temp load} {
     set found {}
     foreach point $points {
         if {[dict get $point code] == $code && abs([dict get $point temp] - $temp) < 0.01
                 && [dict get $point load] eq $load} {
-            lappend found [dict get $point vos_uv]
+            lappend found $point
         }
     }
     return $found
@@ -146,7 +173,7 @@ proc ::intrim::trim::first_steps {path table} {
     set plus [expr {[dict get $table 1] - $zero}]
     set minus [expr {[dict get $table -1] - $zero}]
     if {$plus >= 0 || $minus <= 0} {
-        error [format "%s: the first step has the wrong sign (code +1: %+.3f uV, code -1: %+.3f uV), so the sign bit or the sides are reversed" \
+        stop sign-reversed [format "%s: the first step has the wrong sign (code +1: %+.3f uV, code -1: %+.3f uV), so the sign bit or the sides are reversed" \
             $path $plus $minus]
     }
     return [list $plus $minus]
@@ -212,20 +239,85 @@ proc ::intrim::trim::drift_uv_per_c {path points code} {
 
 # The trimmed residual at 27 C: the worst load.
 proc ::intrim::trim::residual_uv {path points code} {
+    return [dict get [residual_point $path $points $code] vos_uv]
+}
+
+# The point of the worst load at 27 C, which carries the residual and the
+# temperature that the run reported.
+proc ::intrim::trim::residual_point {path points code} {
     variable loads
     require $path $points $code 27 $loads
-    set values {}
+    set result {}
     foreach load $loads {
-        lappend values {*}[select $points $code 27 $load]
+        foreach point [select_points $points $code 27 $load] {
+            if {$result eq "" || abs([dict get $point vos_uv]) > abs([dict get $result vos_uv])} {
+                set result $point
+            }
+        }
     }
-    return [worst $values]
+    return $result
+}
+
+# The tester's reading V(OUT) - V(MID) less the input offset V(INN) - V(INP)
+# at 27 C, in magnitude, for the worst load. With equal source resistances
+# this is the offset current times one of them.
+proc ::intrim::trim::ios_drop_uv {path points code} {
+    variable loads
+    require $path $points $code 27 $loads
+    set result 0.0
+    foreach load $loads {
+        foreach point [select_points $points $code 27 $load] {
+            if {![dict exists $point input_uv]} {
+                stop log-unreadable "$path:[dict get $point line]: the point at code $code, 27 C, load $load gives no input offset"
+            }
+            set result [expr {max($result, abs([dict get $point vos_uv] - [dict get $point input_uv]))}]
+        }
+    }
+    return $result
 }
 
 # production log
 
-# One line a part: part, code, residual and temperature.
-proc ::intrim::trim::log_part {path part code residual temp} {
+# One line a part: part, pass or fail with its reason, code, residual, the
+# temperature that the run reported and the limit. An unknown code, residual
+# or temperature is logged as none.
+proc ::intrim::trim::log_part {path part status reason code residual temp limit} {
+    set fields [list part=$part status=$status reason=$reason]
+    foreach name {code residual_uv temp} value [list $code $residual $temp] form {%+d %+.3f %g} {
+        if {$value eq ""} {
+            lappend fields $name=none
+        } else {
+            lappend fields $name=[format $form $value]
+        }
+    }
+    lappend fields limit_uv=[format %g $limit]
     set handle [open $path a]
-    puts $handle [format "part=%s code=%+d residual_uv=%+.3f temp=%g" $part $code $residual $temp]
+    puts $handle [join $fields]
     close $handle
+}
+
+# The part lines of a production log as dicts with keys part, status,
+# reason, code, residual_uv, temp and limit_uv; none is kept as an empty
+# string. A line that is not a part line is an error.
+proc ::intrim::trim::read_log {path} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set parts {}
+    set lineno 0
+    foreach line [log_lines $path] {
+        incr lineno
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp "^part=(\\S+) status=(pass|fail) reason=(\[a-z-\]+) code=(\[-+\]\[0-9\]+|none) residual_uv=($number|none) temp=($number|none) limit_uv=($number)\$" \
+                $line -> part status reason code residual temp limit]} {
+            stop log-unreadable "$path:$lineno: garbled part line: $line"
+        }
+        set fields [dict create part $part status $status reason $reason]
+        foreach key {code residual_uv temp} text [list $code $residual $temp] {
+            dict set fields $key [expr {$text eq "none" ? "" : $key eq "code" ? [scan $text %d] : double($text)}]
+        }
+        dict set fields limit_uv [expr {double($limit)}]
+        lappend parts $fields
+    }
+    return $parts
 }

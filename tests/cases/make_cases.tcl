@@ -94,3 +94,46 @@ write bad_stale.log [linsert $stale 41 "Warning: Dynamic gmin stepping failed" "
 write bad_error.log [linsert $lines 40 "Error: no such vector v(out)"]
 set handle [open [file join $folder bad_empty.log] w]
 close $handle
+
+# Parts for the production procedure: a table log that answers every search
+# run, and a verify log at the best code. The verify run prints, for each
+# load, its 27 C point and then both sweeps from 25 C, with a PTAT offset and
+# the input offset ios_uv below it.
+proc part_verify_lines {code temp27 mid vss ios_mid ios_vss} {
+    set lines {}
+    set temperatures [list $temp27]
+    for {set temp 25} {$temp >= -40} {incr temp -5} {
+        lappend temperatures $temp
+    }
+    lappend temperatures 25 55 85
+    foreach load {mid vss} value [list $mid $vss] ios [list $ios_mid $ios_vss] {
+        foreach temp $temperatures {
+            set scaled [expr {$value * ($temp + 273.15) / ($temp27 + 273.15)}]
+            lappend lines [part_point $code $temp $load $scaled [expr {$scaled - $ios}]]
+        }
+    }
+    return $lines
+}
+
+proc part_point {code temp load vos input} {
+    return [join [list \
+        "Doing analysis at TEMP = [format %f $temp] and TNOM = 27.000000" \
+        "point code=$code temp=$temp load=$load vos_uv=[format %.3f $vos] input_uv=[format %.3f $input]"] \n]
+}
+
+# good part: 150 uV steps, best code +10 at +70 uV, in a run that reports 26.995 C
+write part_good_table.log [table_lines 1570.0 150.0]
+write part_good_verify.log [part_verify_lines 10 26.995 70.0 68.0 2.5 2.1]
+
+# best code -4 leaves -130 uV, over the limit inside the span
+write part_limit_table.log [table_lines -1250.0 280.0]
+write part_limit_verify.log [part_verify_lines -4 27 -130.0 -127.0 -1.5 -1.2]
+
+# 5 mV: code +31 leaves +1404 uV, the same sign as before trim
+write part_span_table.log [table_lines 5000.0 116.0]
+write part_span_verify.log [part_verify_lines 31 27 1404.0 1406.2 5.1 4.8]
+
+# the good part's verify run with its first point failed, and with a cut line
+set lines [part_verify_lines 10 27 70.0 68.0 2.5 2.1]
+write part_failed_verify.log [lreplace $lines 0 0 [part_point 10 27 mid -9.99e9 -9.99e9]]
+write part_garbled_verify.log [lreplace $lines 3 3 "point code=10 temp=20 load=mi"]
