@@ -52,11 +52,20 @@ plots: extract
 clean:
 	rm -rf build
 
-# own measure of LU.b and the wide-metal spacing rules on the drawn core
+# own measures of LU.b, the wide-metal spacing rules and the placement on the drawn core,
+# then the kit's antenna deck on one thread; all three run, and any failure fails the target
 PYTHON_EXE ?= python3
-.PHONY: rules
+CORE_GDS := build/layout/input_stage.gds
+.PHONY: rules placement
 rules:
-	$(PYTHON_EXE) tools/rules/measure_rules.py build/layout/input_stage.gds
+	status=0; \
+	$(PYTHON_EXE) tools/rules/measure_rules.py $(CORE_GDS) || status=1; \
+	$(PYTHON_EXE) tools/rules/measure_placement.py $(CORE_GDS) || status=1; \
+	$(PYTHON_EXE) tools/rules/run_antenna.py $(CORE_GDS) build/rules/antenna || status=1; \
+	exit $$status
+
+placement:
+	$(PYTHON_EXE) tools/rules/measure_placement.py $(CORE_GDS)
 
 # drawn core, then magic's own drc on it
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
