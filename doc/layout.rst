@@ -5,15 +5,56 @@ The drawn core is the cell ``input_stage`` of ``spice/input_stage.sp``. It is
 drawn by one Magic script, ``layout/input_stage.tcl``, from the kit's devices:
 sg13_hv MOS and rppd from Magic's IHP generators, and npn13G2 from the kit's
 cell in ``sg13g2_pr.gds``, read after ``gds readonly true``. The cell is
-245.8 um wide and 212.0 um high, with its lower left corner at the origin.
-Its GDS is written to ``build/layout/input_stage.gds`` and is not committed.
+203.3 um wide and 169.4 um high (34,450 um2), with its lower left corner at
+the origin. Its GDS is written to ``build/layout/input_stage.gds`` and is not
+committed.
 
 .. image:: plots/input_stage_layout.png
    :width: 600
 
-The input pair and its replica diodes are on the left, above a channel of
-horizontal Metal5 buses. The row of MOS devices lies below the channel, and
-the top resistors and the trim strings lie to the right of the pair.
+The input pair and its replica diodes fill the upper left. Below them lie a
+short channel of Metal5 buses and four rows of MOS devices. The top resistors
+stand under the right end of the pair array, and the trim strings take the
+whole height on the right.
+
+The two sides of every matched group of devices share their centroid
+exactly, on the 5 nm grid, and the two trim strings come within 0.15 um. The
+script checks the MOS groups and stops with an error if one is off, and
+``make rules`` measures every group on the GDS
+(``tools/rules/measure_placement.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices a side
+     - Centroid of side N minus side P
+   * - input pair
+     - 48 npn13G2
+     - 0 in both axes
+   * - top resistors
+     - 2 rppd halves
+     - 0 in both axes
+   * - cascodes
+     - 13 units
+     - 0 in both axes
+   * - bleeds
+     - 2 units
+     - 0 in both axes
+   * - clamps
+     - 2 units
+     - 0 in both axes
+   * - tail and tail replica sink
+     - 12 units in all
+     - centred on the cascodes, 0 in both axes
+   * - trim strings
+     - 31 segments
+     - 0 across the columns, 0.15 um along them
+
+The strings cannot share their centroid exactly, because segment n_k lies one
+slot before p_k along its column. The columns run up and down in turn, so
+these offsets cancel column by column except for the unequal lengths of the
+columns.
 
 Input pair
 ----------
@@ -26,19 +67,19 @@ ring, ten in each, placed point-symmetric about the centre. The other 24
 ring devices are dummies with collector, base and emitter shorted in Metal1
 and tied to vss. The pitch is 7.6 um across and 7.8 um up.
 
-Each device is its own instance, so Magic's netlist keeps 140
-npn13G2 (48 + 48 + 20, and 24 dummies that LVS drops). ``make extract``
-leaves the dummies, whose terminals all lie on vss, out of the simulated
-netlist as well, because an npn13G2 held off stalls ngspice's operating
-point (design notes). The collector is
-taken up and the base down in Metal1 to six Metal3 tracks in the channel
-between rows (vss, cn, inn, inp, cp, replica). The two sides exchange their
-tracks from one channel to the next, so the collector and base wiring of
-the two sides is the same on average. The buses and risers of the two sides
-have neighbours of the same kind for the same reason. The emitters reach
+Each device is its own instance, so Magic's netlist keeps 140 npn13G2
+(48 + 48 + 20, and 24 dummies that LVS drops). ``make extract`` leaves the
+dummies, whose terminals all lie on vss, out of the simulated netlist as
+well, because an npn13G2 held off stalls ngspice's operating point (design
+notes). The collector is taken up and the base down in Metal1 to six Metal3
+tracks in the channel between rows (vss, cn, inn, inp, cp, replica). The two
+sides exchange their tracks from one channel to the next, so the collector
+and base wiring of the two sides is the same on average. The emitters reach
 Metal2 columns between the device columns, which join above and below the
 array into the tail. The tracks end on Metal4 risers at the left edge of the
-array.
+array. The risers of vss, cn, cp, replica and tail go down to the bus
+channel, and those of inn and inp end just below the array, where they carry
+their port labels.
 
 The kit's npn13G2 cell has a substrate ring without contacts. Contacts are
 added on both sides of every ring and bridged in Metal1 to the next device
@@ -46,10 +87,13 @@ and to a contacted substrate ring around the array, which meets Magic's LU.d.
 Metal1 over the collector and base contact bars is widened to 0.05 um
 enclosure (CntB.h1).
 
-MOS row
--------
+MOS rows
+--------
 
-The MOS devices stand in one row, from the ends towards the middle:
+Every matched MOS device is split into equal units, each a separate device
+from the generator. LVS merges the parallel units back into the schematic's
+devices, and Magic's netlist lists every finger on its own, as it did for the
+multi-finger devices before.
 
 .. list-table::
    :header-rows: 1
@@ -58,59 +102,119 @@ The MOS devices stand in one row, from the ends towards the middle:
      - Drawn as
      - Schematic
    * - xmclampn, xmclampp
-     - 4 um / 1 um, 1 finger
+     - 2 units of 2 um / 1 um
      - w=4u l=1u
    * - xmbn, xmbp
-     - 4 um / 20 um, 1 finger
+     - 2 units of 2 um / 20 um
      - w=4u l=20u
    * - xmcn, xmcp
-     - 13 fingers of 2 um / 0.5 um
+     - 13 units of 2 um / 0.5 um
      - w=26u l=0.5u ng=13
    * - xmtail
-     - two halves of 5 fingers of 2 um / 2 um
+     - 10 units of 2 um / 2 um
      - w=20u l=2u ng=10
+   * - xmtailrep
+     - 2 units of 2 um / 2 um
+     - w=4u l=2u ng=2
    * - xmrep
      - 5 fingers of 2 um / 0.5 um
      - w=10u l=0.5u ng=5
    * - xmboot
      - 2 fingers of 4 um / 2 um, with an n-well tap
      - w=8u l=2u ng=2
-   * - xmtailrep
-     - 2 fingers of 2 um / 2 um
-     - w=4u l=2u ng=2
 
-The clamps, bleeds, cascodes and tail halves are mirrored pairs about the
-middle of the row, where the replica MOS, the bootstrap PMOS and the tail
-replica sink are placed. The two tail halves are parallel in the layout, and
-LVS merges them into the schematic's xmtail. Drains and sources are strapped
-in Metal3 and the gates in Metal1, and every terminal rises in Metal4 to its
-bus. The vdd and vss terminals of the row drop instead to two rails of their
-own below the row, which join the supply buses at both ends of the cell, so
-no Metal4 stub from the row crosses the supply buses. A contacted substrate
-strip runs under the row, at most 9 um from any NMOS, within the 20 um of
-LU.b.
+The four rows are centred on one vertical line at x = 44.5 um. Each unit sits
+in a slot, a whole or half multiple of the row's pitch from that line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Centre y
+     - Pitch
+     - Units and their slots
+   * - bleed
+     - 13.0 um
+     - 22.2 um
+     - xmbn at -1.5 and +1.5, xmbp at -0.5 and +0.5
+   * - lower tail
+     - 24.0 um
+     - 3.6 um
+     - tail half 1 at -3, -1 and +3, half 2 at -2 and +1, tail replica sink
+       at +2, xmboot at -10
+   * - cascode
+     - 36.0 um
+     - 2.4 um
+     - xmcn at +2, +4, +6, +7, +9, +11, +13, -3, -5, -8, -10, -12 and -14,
+       xmcp at the same slots with the opposite sign, xmrep at 0, xmclampp at
+       -15.5 and +15.5, xmclampn at -17 and +17
+   * - upper tail
+     - 48.0 um
+     - 3.6 um
+     - tail half 1 at -1 and +2, half 2 at -3, +1 and +3, tail replica sink
+       at -2
+
+The bleeds and clamps of each side are mirrored about the centre line. The
+cascodes have an odd number of units a side, so side P takes slot -k wherever
+side N takes +k, and the slots of side N are chosen so that they sum to zero.
+The replica MOS takes the centre slot of the cascode row. The two tail rows
+lie 12 um below and above the cascode row, and the upper row repeats the
+slots of the lower one with the opposite sign and the halves exchanged, so
+the 12 units of the tail and its replica sink, which LVS merges into one
+device, are centred on the cascodes. The bootstrap PMOS stands at the west
+end of the lower tail row, in its own n-well.
+
+Every drain and source rises or falls in Metal2 to a Metal3 track above or
+below its row. A gate joins the row's Metal1 gate line (gate in the cascode
+row, nbias in the others) or drops to a track of its own (tp0 and tn0 for the
+clamps). Sources on vss drop to a contacted substrate strip below their row,
+and the replica MOS has its drain joined to the gate line in Metal1. The
+track of dn runs above the cascode row and that of dp below it, each between
+the row and a collector track, so both load nodes have the same neighbours.
+
+Metal4 rises join the tracks to the buses under the array (cn, cp, tail and
+replica). One more rise joins the bootstrap drain to the gate track, and one
+over the outer right bleed joins the three nbias gate lines. tp0, tn0 and vdd
+arrive from the top resistors on three rises at the east end of the rows, and
+a fourth there joins the substrate strips to the vss bus and to the vss rail
+at the foot of the cell. The farthest N+ area lies 7.0 um from a contacted
+substrate tie, within the 20 um of LU.b.
 
 Top resistors and trim strings
 ------------------------------
 
-The two top resistors (RT, 2 um by 154.5 um) stand side by side between two
-dummies of the same size. The 62 segments (20 um wide) are interleaved
-segment by segment, n0, p0, n1, p1 and so on, in four columns of eight pairs
-(seven in the last) with dummies at both ends of every column. The columns run down and up in turn, so a string
-passes from one column to the next at the bottom or the top. Every dummy is
-shorted across its body in Metal2 and tied to vss, and LVS drops it.
+Each top resistor (RT) is drawn as two halves of 2 um by 77.115 um in series.
+The six resistors of the row, at 4 um pitch, are a dummy, N, P, P, N and a
+dummy, so the halves of each side lie at equal distances from the middle and
+both sides share their centroid. vdd enters the left half of each side at its
+foot, the halves of a side are joined at the top (side P in Metal2, side N
+over it in Metal3), and tn0 and tp0 leave the right halves at their feet, so
+the current runs up one half and down the other on both sides. A half is
+77.115 um rather than 77.25 um, so that the two halves with their four
+contact ends make the schematic's 20 kOhm at typ. LVS merges them in series
+into one resistor of 154.23 um against the schematic's 154.5 um, well inside
+its 1 %, so the schematic keeps one device.
 
-The taps of side N leave each segment to the left and those of side P to the
-right, on Metal2 lines that mirror each other, and cross between columns in
-Metal3. The extracted capacitances of tn_k and tp_k agree within 0.2 fF
-for k from 1 to 31. The top taps differ by 2.8 fF (67.3 fF on tn0, 70.1 fF on
-tp0), because the wire from RT of side P to the right of the first column is
-about 28 um longer in Metal3. Every tap carries its port label on its Metal2
-line. The top taps tn0 and
-tp0 also reach their own buses, which feed the gates of the drain clamps.
+The 62 segments (20 um wide) are interleaved segment by segment, n0, p0, n1,
+p1 and so on, in four columns of eight pairs (seven in the last) at 21 um
+pitch, with dummies at both ends of every column and two more at the foot of
+the last. The first column runs up from its foot beside the top resistors,
+and the columns run up and down in turn, so a string passes from one column
+to the next at the top or the bottom. The slot pitch is 9.0 um.
 
-Magic writes rppd without EXTBlock (111/0). The script writes a small GDS
-with one EXTBlock rectangle for each resistor size, reads it after
+The tap lines run in Metal3 over the segments and reach the contact bars
+through Via2, those of side N 9.5 um left of a column's middle and those of
+side P 9.5 um right of it, so the wires of the two sides mirror each other.
+At a turn the lines of both sides reach the same far level and cross to the
+next column in Metal4, so both carry the same metal. The extracted
+capacitances of tn_k and tp_k agree within 0.07 fF for k from 1 to 31. The top
+taps tn0 and tp0 (32.1 and 32.3 fF) also feed the gates of the drain clamps.
+
+Every dummy is shorted across its body in Metal2 and tied to vss, and LVS
+drops it. The end dummies of the columns lie under two Metal5 vss rails,
+which join at the east edge, and the dummies of the top resistors reach the
+lower rail. Magic writes rppd without EXTBlock (111/0). The script writes a
+small GDS with one EXTBlock rectangle for each resistor size, reads it after
 ``gds readonly true``, and places one over every resistor, so the marker
 goes into the GDS as drawn.
 
@@ -118,8 +222,8 @@ Ports and probed nets
 ---------------------
 
 Every port is labelled on metal in the top cell, under the schematic's
-name. The inner nets cn, cp, tail, gate and replica are labelled on their
-buses too, so the extracted netlist keeps their names for probes such as
+name. The inner nets cn, cp, tail, gate and replica are labelled as well, so
+the extracted netlist keeps their names for probes such as
 ``v(xamp.xcore.cn)``.
 
 .. list-table::
@@ -128,17 +232,32 @@ buses too, so the extracted netlist keeps their names for probes such as
    * - Net
      - Layer
      - Place
-   * - vdd, vss, inp, inn, nbias, pbias, dn, dp
+   * - vdd, dn, dp
+     - Metal3
+     - west end of the track at the cascode row
+   * - vss
      - Metal5
-     - left end of the bus
-   * - tn0 to tn31, tp0 to tp31
+     - rail at the east edge
+   * - inp, inn
+     - Metal4
+     - foot of the riser below the array
+   * - nbias
+     - Metal4
+     - rise over the outer right bleed
+   * - pbias
      - Metal2
-     - tap line beside its segment
-   * - cn, cp, tail, gate, replica
+     - gate stub of the bootstrap PMOS
+   * - tn0 to tn31, tp0 to tp31
+     - Metal3
+     - tap line at its first contact
+   * - cn, cp, tail, replica
      - Metal5
-     - left end of the bus
+     - west end of the bus
+   * - gate
+     - Metal3
+     - west end of the track at the cascode row
 
-Extracted wiring capacitance, from ``signoff extract``, in fF:
+Extracted wiring capacitance, from ``make extract``, in fF:
 
 .. list-table::
    :header-rows: 1
@@ -153,16 +272,16 @@ Extracted wiring capacitance, from ``signoff extract``, in fF:
      - gate
      - tn0
      - tp0
-   * - 260.5
-     - 253.9
-     - 273.9
-     - 273.4
-     - 57.7
-     - 58.3
-     - 317.4
-     - 74.1
-     - 67.3
-     - 70.1
+   * - 240.4
+     - 238.7
+     - 224.7
+     - 224.8
+     - 20.5
+     - 20.0
+     - 279.1
+     - 34.5
+     - 32.1
+     - 32.3
 
 Building and checking
 ---------------------
@@ -183,16 +302,21 @@ Building and checking
      - writes ``build/layout/input_stage.extracted.spice``, the netlist that
        both sign-off configurations simulate (``tools/core_netlist.tcl``:
        ``selft=0`` on every npn13G2, devices on one net left out)
+   * - ``make rules``
+     - LU.b, the wide-metal spacing rules, the placement of the matched
+       groups and the kit's antenna deck
    * - ``klayout -zz -r tools/plot_layout.py -rd gds=build/layout/input_stage.gds -rd png=doc/plots/input_stage_layout.png``
      - draws the picture above
 
-Both DRC runs report no error and LVS matches. The netlist gives the hv MOS
-its width as the total of all fingers, and the script draws each finger at
-that width over ng. Magic reports the rppd lengths to 10 nm, so segments of
-6.175 um, for example, extract at 6.18 um, well inside the 1 % that LVS
-allows.
+Both DRC runs report no error, and LVS matches 190 devices and 72 ports. The
+netlist gives the hv MOS its width as the total of all fingers, and the
+script draws each unit at the finger width. Magic reports the rppd lengths
+to 10 nm, so segments of 6.175 um, for example, extract at 6.18 um, and the
+halves of RT at 77.12 um, well inside the 1 % that LVS allows.
 
 The planted fault ``tests/faults/dummy_on_collector.patch`` takes the
 collectors of the ring dummies to the cn track. The dummies' terminals are
 shorted, so cn is shorted to vss and LVS fails, while both DRC runs still
-pass.
+pass. ``clamp_own_string.patch`` and ``bleed_twice.patch`` change the unit
+table of the script together with the schematic, so the core still matches
+its layout.

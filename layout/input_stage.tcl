@@ -12,24 +12,58 @@ set core_rows 8
 set core_cols 12
 set replica_count 20
 
-# mos row, left to right and mirrored about the middle
+# mos units
+# a matched device is split into equal units, so that both sides of a pair can share one centroid
 # name  model  w(finger)  l  nf  drain  gate  source
-set mos_table {
-    mclampn  nmos  4  1    1  vdd     tp0    dn
-    mbn      nmos  4  20   1  cn      nbias  vss
-    mcn      nmos  2  0.5 13  dn      gate   cn
-    mtail1   nmos  2  2    5  tail    nbias  vss
-    mrep     nmos  2  0.5  5  gate    gate   replica
-    mboot    pmos  4  2    2  gate    pbias  vdd
-    mtailrep nmos  2  2    2  tail    nbias  vss
-    mtail2   nmos  2  2    5  tail    nbias  vss
-    mcp      nmos  2  0.5 13  dp      gate   cp
-    mbp      nmos  4  20   1  cp      nbias  vss
-    mclampp  nmos  4  1    1  vdd     tn0    dp
+set mos_units {
+    mclampn  nmos  2  1    1  vdd   tp0    dn
+    mclampp  nmos  2  1    1  vdd   tn0    dp
+    mbn      nmos  2  20   1  cn    nbias  vss
+    mbp      nmos  2  20   1  cp    nbias  vss
+    mcn      nmos  2  0.5  1  dn    gate   cn
+    mcp      nmos  2  0.5  1  dp    gate   cp
+    mtail1   nmos  2  2    1  tail  nbias  vss
+    mtail2   nmos  2  2    1  tail  nbias  vss
+    mtailrep nmos  2  2    1  tail  nbias  vss
+    mrep     nmos  2  0.5  5  gate  gate   replica
+    mboot    pmos  4  2    2  gate  pbias  vdd
 }
 
+# mos rows, bottom to top, all centered on one line
+# dn runs above the cascodes and dp below them, so that both load nodes have the same neighbours
+# row  center y  pitch  tracks above and below the devices, nearest first  gate line side and net
+set mos_rows {
+    bleed      13.0  22.2  {cn cp}           {}                       top     nbias
+    tail_low   24.0  3.6   {tail gate vdd}   {}                       bottom  nbias
+    cascode    36.0  2.4   {dn cp vdd gate}  {dp cn replica tp0 tn0}  top     gate
+    tail_high  48.0  3.6   {tail}            {}                       bottom  nbias
+}
+
+# slots of every unit in pitches from the center line
+# Both sides of a pair have the same slot sum. The 13 cascode units a side cannot mirror each other
+# one for one, so side p takes -k wherever side n takes k, and side n's slots sum to zero.
+# The upper tail row repeats the lower one negated, so the 12 fingers of the tail and its replica
+# sink, which LVS merges into one device, are centered on the cascodes.
+set mos_slots {
+    bleed      {mbn {-1.5 1.5} mbp {-0.5 0.5}}
+    tail_low   {mtail1 {-3 -1 3} mtail2 {-2 1} mtailrep {2} mboot {-10}}
+    tail_high  {mtail1 {-1 2} mtail2 {-3 1 3} mtailrep {-2}}
+    cascode    {
+        mrep    {0}
+        mcn     {2 4 6 7 9 11 13 -3 -5 -8 -10 -12 -14}
+        mcp     {-2 -4 -6 -7 -9 -11 -13 3 5 8 10 12 14}
+        mclampp {-15.5 15.5}
+        mclampn {-17 17}
+    }
+}
+set matched {mcn mcp mbn mbp mclampn mclampp}
+set centered {{mtail1 mtail2 mtailrep} {mcn mcp}}
+
 # trim strings, segment k of either side is rppd 20 um wide
-set top_resistor_l 154.5
+# Each top resistor is drawn as two halves in series, 77.115 um each, so that the halves with their
+# four contact ends make the schematic's 20 kOhm. LVS merges them into 154.23 um against the
+# schematic's 154.5 um.
+set top_resistor_l 77.115
 set top_resistor_w 2
 set segment_w 20
 set segment_l {
@@ -39,10 +73,9 @@ set segment_l {
 }
 set pairs_per_column 8
 
-# horizontal buses, bottom to top, and the nets named on them
-set buses {nbias cn inn tail inp cp replica gate dn dp pbias tp0 tn0 vdd vss}
+# buses of the channel below the array, bottom to top
+set buses {tail replica cp cn vss}
 set ports {vdd vss inp inn nbias pbias dn dp}
-set probed {cn cp tail gate replica}
 
 # pitches
 set npn_pitch_x 7.6
@@ -52,7 +85,16 @@ set track_w 0.36
 set bus_pitch 1.4
 set bus_w 0.8
 set slot_pitch 9.0
-set column_pitch 26.0
+set column_pitch 21.0
+set top_resistor_pitch 4.0
+
+# floorplan
+set mos_center 44.5
+set bus_y0 52.0
+set ring_y1 83.0
+set east_x 90.0
+set rail_y 7.5
+set block_bottom 3.0
 
 # drawing helpers
 
@@ -67,7 +109,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # a via of any depth between two metals, centered on (x, y)
+# The center is snapped first: a cut that rounds to 0.195 um is left out of the GDS by Magic.
 proc via {x y from to {size 0.4}} {
+    set x [snap $x]
+    set y [snap $y]
     set h [expr {$size / 2.0}]
     for {set m $from} {$m <= $to} {incr m} {
         rect metal$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -106,6 +151,11 @@ proc place_centered {x y command} {
     move e [snap $dx]um
     move n [snap $dy]um
     return [box values]
+}
+
+proc tie_strip {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.2}]
 }
 
 # cells written verbatim into the gds, for the layers that magic leaves out
@@ -175,7 +225,7 @@ load input_stage -silent
 cellname delete input_stage
 load input_stage -silent
 
-# m4 verticals, checked against each other because stubs from above and below share the bus channel
+# m4 verticals, checked against each other because they cross the rows and the bus channel
 set verticals {}
 
 proc m4_stub {net x y1 y2} {
@@ -183,7 +233,7 @@ proc m4_stub {net x y1 y2} {
     set lo [expr {min($y1,$y2)}]
     set hi [expr {max($y1,$y2)}]
     foreach {other ox olo ohi} $verticals {
-        if {$other ne $net && abs($ox - $x) < 0.8 && $lo < $ohi + 0.5 && $ohi > $lo - 0.5 && $hi > $olo - 0.5} {
+        if {$other ne $net && [snap [expr {abs($ox - $x)}]] < 0.8 && $lo < $ohi + 0.5 && $ohi > $lo - 0.5 && $hi > $olo - 0.5} {
             error "metal4 $net at x $x runs into $other"
         }
     }
@@ -192,31 +242,18 @@ proc m4_stub {net x y1 y2} {
 }
 
 # bus channel
-# the lowest rail of the mos row lands on y = 0
-set mos_y [expr {10.4 + $bus_w / 2.0}]
 set bus_y {}
 foreach net $buses {
-    dict set bus_y $net [expr {$mos_y + 12.0 + [llength [dict keys $bus_y]] * $bus_pitch}]
+    dict set bus_y $net [expr {$bus_y0 + [dict size $bus_y] * $bus_pitch}]
 }
-set channel_top [expr {$mos_y + 12.0 + [llength $buses] * $bus_pitch}]
+set bus_ends {}
 
 proc to_bus {net x y} {
-    global bus_y
+    global bus_y bus_ends
     set yb [dict get $bus_y $net]
     m4_stub $net $x $y $yb
     via $x $yb 4 5
-}
-
-# supplies of the mos row go down to rails of their own, so no stub from below crosses the supply buses
-proc to_rail {net x y} {
-    global rail_y
-    if {$net ni {vdd vss}} {
-        to_bus $net $x $y
-        return
-    }
-    set yr [dict get $rail_y $net]
-    m4_stub $net $x $y $yr
-    via $x $yr 4 5
+    dict lappend bus_ends $net $x
 }
 
 # npn array, one ring of dummies around the core
@@ -227,8 +264,8 @@ if {$core_rows * $core_cols != 2 * $pair_per_side || $core_rows % 2 || $core_col
     error "a checkerboard of $core_rows x $core_cols has no common centroid for $pair_per_side a side"
 }
 
-set array_x0 15.5
-set array_y0 [expr {$channel_top + 12.0}]
+set array_x0 13.1
+set array_y0 [expr {$ring_y1 + 1.2 - 0.85 + $npn_pitch_y}]
 
 proc npn_x {c} {global array_x0 npn_pitch_x; return [expr {$array_x0 + $c * $npn_pitch_x}]}
 proc npn_y {r} {global array_y0 npn_pitch_y; return [expr {$array_y0 + $r * $npn_pitch_y}]}
@@ -324,7 +361,6 @@ if {[dict get $count n] != $pair_per_side || [dict get $count p] != $pair_per_si
 # channel tracks and the risers at the left
 set strap_bottom [expr {[npn_y -1] + 0.85}]
 set strap_top [expr {[npn_y [expr {$rows - 1}]] + 6.85}]
-set ring_y1 [expr {$strap_bottom - 1.2}]
 set ring_y2 [expr {$strap_top + 1.2}]
 
 set risers [concat $tracks tail]
@@ -371,92 +407,230 @@ hwire metal1 $xr [expr {$ring_x1 + 0.45}] [expr {$ring_y1 + 0.3}] 0.3
 via $xr [expr {$ring_y1 + 0.3}] 1 4
 dict set riser_top vss [expr {max([dict get $riser_top vss], $ring_y1 + 0.3)}]
 
+# risers down to their buses, those of the inputs only to below the array, where they are named
 foreach net $risers {
-    to_bus $net [riser_x $net] [dict get $riser_top $net]
+    set xr [riser_x $net]
+    if {[dict exists $bus_y $net]} {
+        to_bus $net $xr [dict get $riser_top $net]
+    } else {
+        m4_stub $net $xr [expr {$ring_y1 - 1.0}] [dict get $riser_top $net]
+        name_net $net metal4 $xr [expr {$ring_y1 - 0.8}] [expr {[lsearch $ports $net] + 1}]
+    }
 }
 
-# mos row below the bus channel
+# mos rows
 
-set rail_y [dict create vss [expr {$mos_y - 9.0}] vdd [expr {$mos_y - 10.4}]]
-set x [expr {$ring_x1 + 2.0}]
-set row_x1 $x
-set middle [expr {[llength $mos_table] / 16}]
-set index 0
-foreach {name model w l nf drain gate source} $mos_table {
-    set mirror [expr {$index > $middle}]
-    incr index
-    set command [list magic::gencell sg13g2::sg13_hv_$model $name w $w l $l nf $nf m 1 \
-        guard 0 conn_gates 1 viagate 0]
-    box 0um 0um 0um 0um
-    uplevel #0 $command
-    set b [box values]
-    set width [expr {[lindex $b 2] - [lindex $b 0]}]
-    set cx [snap [expr {$x + $width / 2.0 + ($mirror ? 1.5 : 0.0)}]]
-    move e [snap [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 2.0}]]um
-    move n [snap [expr {$mos_y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]]um
-    set b [box values]
-    set cy $mos_y
+set row_y {}
+set row_tracks {}
+set track_points {}
+set line_points {}
+set unit_centers {}
+set unit_left {}
 
-    # finger pitch of the kit's generator
-    # the right half is mirrored, so its drains and gate pad sit on the far side
-    set pitch [expr {$l + 0.38}]
-    set direction [expr {$mirror ? -1 : 1}]
-    set fingers {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend fingers [expr {$cx + $direction * ($k - $nf / 2.0) * $pitch}]
+foreach {name model w l nf drain gate source} $mos_units {
+    dict set unit_spec $name [list $model $w $l $nf $drain $gate $source]
+}
+
+proc track_of {row net} {
+    global row_tracks
+    return [dict get $row_tracks $row $net]
+}
+
+foreach {row yc pitch above below line_side line_net} $mos_rows {
+    dict set row_y $row $yc
+    dict set row_y $row,pitch $pitch
+    foreach net $above k [lsearch -all $above *] {
+        dict set row_tracks $row $net [expr {$yc + 2.0 + $k * $track_pitch}]
     }
+    foreach net $below k [lsearch -all $below *] {
+        dict set row_tracks $row $net [expr {$yc - 2.0 - $k * $track_pitch}]
+    }
+    set tie_y [expr {$yc - 2.4 - [llength $below] * $track_pitch}]
+    dict set row_y $row,tie $tie_y
+    set line_y [expr {$line_side eq "top" ? $yc + 1.22 : $yc - 1.22}]
+    dict set row_y $row,line $line_y
 
-    # drain strap above the middle, source strap below, both metal3 over the finger vias
-    foreach {parity net y} [list 0 $drain [expr {$cy + $w / 4.0}] 1 $source [expr {$cy - $w / 4.0}]] {
-        set xs {}
-        foreach xf $fingers k [lsearch -all $fingers *] {
-            if {$k % 2 == $parity} {
-                rect metal2 [expr {$xf - 0.1}] [expr {$y - 0.4}] [expr {$xf + 0.1}] [expr {$y + 0.4}]
-                rect via2 [expr {$xf - 0.1}] [expr {$y - 0.1}] [expr {$xf + 0.1}] [expr {$y + 0.1}]
-                lappend xs $xf
+    dict for {name slots} [dict get $mos_slots $row] {
+        lassign [dict get $unit_spec $name] model w l nf drain gate source
+        foreach slot $slots {
+            set x [snap [expr {$mos_center + $slot * $pitch}]]
+            dict lappend unit_centers $name [list $x $yc]
+            set b [place_centered $x $yc [list magic::gencell sg13g2::sg13_hv_$model ${name}_[llength [dict get $unit_centers $name]] \
+                w $w l $l nf $nf m 1 guard 0 conn_gates 1 viagate 0]]
+            if {$model eq "nmos"} {
+                dict lappend unit_left $row [lindex $b 0]
+            }
+
+            # contact columns at the kit generator's finger pitch, drains on even columns
+            set finger_pitch [expr {$l + 0.38}]
+            set top [expr {$yc + $w / 2.0 - 0.03}]
+            set bottom [expr {$yc - $w / 2.0 + 0.03}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set xk [expr {$x + ($k - $nf / 2.0) * $finger_pitch}]
+                set net [expr {$k % 2 ? $source : $drain}]
+                if {$net eq "vss"} {
+                    vwire metal2 $xk $tie_y $bottom 0.2
+                    via $xk $tie_y 1 2
+                } elseif {$net eq $line_net && $line_side eq "top" && $gate eq $line_net} {
+                    # diode: the drain's metal1 joined to the gate strip above it
+                    rect metal1 [expr {$xk - 0.15}] [expr {$top - 0.1}] [expr {$xk + 0.15}] $line_y
+                } else {
+                    set yt [track_of $row $net]
+                    vwire metal2 $xk $yt [expr {$yt > $yc ? $top : $bottom}] 0.2
+                    via $xk $yt 2 3
+                    dict lappend track_points $row,$net $xk
+                }
+            }
+
+            # gate, on the row's line, to a track of its own or to a named stub
+            set strip [expr {$yc - $w / 2.0 - 0.22}]
+            if {[dict exists $row_tracks $row $gate] && [track_of $row $gate] > $yc} {
+                set strip [expr {$yc + $w / 2.0 + 0.22}]
+            }
+            set xg [expr {$nf % 2 ? $x : $x - $finger_pitch / 2.0}]
+            if {$gate eq $line_net} {
+                dict lappend line_points $row $x
+            } elseif {[dict exists $row_tracks $row $gate]} {
+                via $xg $strip 1 2 0.3
+                set yt [track_of $row $gate]
+                vwire metal2 $xg $yt $strip 0.2
+                via $xg $yt 2 3
+                dict lappend track_points $row,$gate $xg
+            } else {
+                via $xg $strip 1 2 0.3
+                vwire metal2 $xg [expr {$strip - 0.8}] $strip 0.3
+                name_net $gate metal2 $xg [expr {$strip - 0.5}] [expr {[lsearch $ports $gate] + 1}]
+            }
+
+            # pmos well tap below the device, up to the source's track in metal2
+            if {$model eq "pmos"} {
+                rect nwell [lindex $b 0] [expr {[lindex $b 1] - 2.4}] [lindex $b 2] [expr {[lindex $b 1] + 0.5}]
+                set yt [expr {[lindex $b 1] - 1.3}]
+                rect hvnsd [expr {$x - 1.5}] [expr {$yt - 0.4}] [expr {$x + 1.5}] [expr {$yt + 0.4}]
+                rect hvnsc [expr {$x - 1.3}] [expr {$yt - 0.2}] [expr {$x + 1.3}] [expr {$yt + 0.2}]
+                set xt [expr {$x + $finger_pitch / 2.0}]
+                via $xt $yt 1 2
+                set ys [track_of $row $source]
+                vwire metal2 $xt $yt $ys 0.2
+                via $xt $ys 2 3
+                dict lappend track_points $row,$source $xt
             }
         }
-        hwire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y 0.36
-        via [lindex $xs 0] $y 3 4
-        to_rail $net [lindex $xs 0] $y
     }
-
-    # gate strap carried out past the last finger
-    set yg [expr {$cy + $w / 2.0 + 0.22}]
-    set xg [expr {[lindex $fingers end] + $direction * 1.0}]
-    hwire metal1 [lindex $fingers end] $xg $yg 0.16
-    via $xg $yg 1 4
-    to_rail $gate $xg $yg
-
-    # pmos well tap below the device
-    if {$model eq "pmos"} {
-        rect nwell [lindex $b 0] [expr {[lindex $b 1] - 2.4}] [lindex $b 2] [expr {[lindex $b 1] + 0.5}]
-        set yt [expr {[lindex $b 1] - 1.3}]
-        rect hvnsd [expr {$cx - 1.5}] [expr {$yt - 0.4}] [expr {$cx + 1.5}] [expr {$yt + 0.4}]
-        rect hvnsc [expr {$cx - 1.3}] [expr {$yt - 0.2}] [expr {$cx + 1.3}] [expr {$yt + 0.2}]
-        via [expr {$cx + $pitch / 2.0}] $yt 1 4
-        to_rail vdd [expr {$cx + $pitch / 2.0}] $yt
-    }
-
-    set x [expr {max($xg, [lindex $b 2]) + 3.0}]
-}
-set row_x2 $x
-
-# substrate ties under the row, joined to vss at both ends
-set yt [expr {$mos_y - 7.0}]
-rect psd [expr {$row_x1 - 1.5}] [expr {$yt - 0.4}] [expr {$row_x2 + 1.5}] [expr {$yt + 0.4}]
-rect psc [expr {$row_x1 - 1.3}] [expr {$yt - 0.2}] [expr {$row_x2 + 1.3}] [expr {$yt + 0.2}]
-foreach xt [list [expr {$row_x1 - 1.0}] [expr {$row_x2 + 1.0}]] {
-    via $xt $yt 1 4
-    to_rail vss $xt $yt
 }
 
-# resistors: top resistors beside four columns of interleaved segments
+# the two sides of every matched pair share their centroid, and the tail is centered on the cascodes
+proc centroid {names} {
+    global unit_centers
+    set points {}
+    foreach name $names {
+        lappend points {*}[dict get $unit_centers $name]
+    }
+    set sx 0.0
+    set sy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    return [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+}
+foreach {a b} [concat $matched $centered] {
+    lassign [centroid $a] xa ya
+    lassign [centroid $b] xb yb
+    if {abs($xa - $xb) > 0.001 || abs($ya - $yb) > 0.001} {
+        error "$a and $b do not share their centroid: $xa $ya against $xb $yb"
+    }
+}
 
-set block_x0 [expr {$ring_x2 + 6.0}]
-set block_bottom [expr {$channel_top + 4.0}]
-set slots [expr {2 * $pairs_per_column + 2}]
-set block_top [expr {$block_bottom + $slots * $slot_pitch}]
+# metal4 rises from the row tracks, as net and offset from the center line
+set rises {cn -20.0 cp 20.0 tail -8.0 replica 8.0 gate -30.0}
+foreach {net offset} $rises {
+    set x [expr {$mos_center + $offset}]
+    set ys {}
+    foreach row [dict keys $row_tracks] {
+        if {[dict exists $row_tracks $row $net]} {
+            set y [track_of $row $net]
+            via $x $y 3 4
+            dict lappend track_points $row,$net $x
+            lappend ys $y
+        }
+    }
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    if {[dict exists $bus_y $net]} {
+        to_bus $net $x $lo
+    } else {
+        m4_stub $net $x $lo $hi
+    }
+}
+
+# gate of the cascodes up to its track, between two units
+set x [expr {$mos_center + 7.5 * [dict get $row_y cascode,pitch]}]
+set yl [dict get $row_y cascode,line]
+set yt [track_of cascode gate]
+via $x $yl 1 2 0.3
+vwire metal2 $x $yl $yt 0.2
+via $x $yt 2 3
+dict lappend track_points cascode,gate $x
+dict lappend line_points cascode $x
+
+# nbias joins the gate lines of the tail and bleed rows over the outer right bleed
+set x_nbias [expr {$mos_center + 1.5 * [dict get $row_y bleed,pitch]}]
+set ys {}
+foreach {row yc pitch above below line_side line_net} $mos_rows {
+    if {$line_net eq "nbias"} {
+        set yl [dict get $row_y $row,line]
+        via $x_nbias $yl 1 2 0.3
+        via $x_nbias $yl 2 4
+        dict lappend line_points $row $x_nbias
+        lappend ys $yl
+    }
+}
+m4_stub nbias $x_nbias [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+name_net nbias metal4 $x_nbias [dict get $row_y bleed,line] [expr {[lsearch $ports nbias] + 1}]
+
+# supplies and the top taps come in from the east
+set east {tp0 tn0 vdd vss}
+proc east_x {net} {
+    global east east_x
+    return [expr {$east_x + [lsearch $east $net] * 0.8}]
+}
+foreach {row net} {cascode tp0 cascode tn0 cascode vdd tail_low vdd} {
+    set x [east_x $net]
+    via $x [track_of $row $net] 3 4
+    dict lappend track_points $row,$net $x
+}
+
+# gate lines
+foreach {row yc pitch above below line_side line_net} $mos_rows {
+    set xs [dict get $line_points $row]
+    hwire metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] \
+        [dict get $row_y $row,line] 0.16
+}
+
+# tracks
+dict for {key xs} $track_points {
+    lassign [split $key ,] row net
+    hwire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] \
+        [track_of $row $net] $track_w
+}
+foreach net {dn dp vdd} {
+    set xs [dict get $track_points cascode,$net]
+    name_net $net metal3 [expr {[tcl::mathfunc::min {*}$xs] + 0.1}] [track_of cascode $net] \
+        [expr {[lsearch $ports $net] + 1}]
+}
+name_net gate metal3 [tcl::mathfunc::min {*}[dict get $track_points cascode,gate]] [track_of cascode gate]
+
+# substrate ties below the rows, joined to vss in the east
+foreach row [dict keys $mos_slots] {
+    set y [dict get $row_y $row,tie]
+    tie_strip [expr {[tcl::mathfunc::min {*}[dict get $unit_left $row]] - 0.2}] [expr {[east_x vss] + 0.5}] $y
+    via [east_x vss] $y 1 4
+}
+
+# top resistors: dummy, n, p, p, n, dummy
+# the halves of one side lie at equal distances from the middle, and their currents run one up, one down
 
 set resistor_count 0
 proc place_rppd {x y w l} {
@@ -477,33 +651,63 @@ proc contact_y {y l end} {
     return [expr {$end eq "top" ? $y + $l / 2.0 + 0.24 : $y - $l / 2.0 - 0.24}]
 }
 
-# a dummy is shorted across its body in metal2 and held at vss from above
+# a dummy is shorted across its body in metal2
 proc dummy_tie {x y l} {
     vwire metal2 $x [contact_y $y $l bottom] [contact_y $y $l top] 0.4
-    via $x $y 2 4
 }
 
-# top resistors, dummy, p, n, dummy
-set rt_y [expr {$block_top - 2.0 - $top_resistor_l / 2.0 - 0.24}]
+set rt_x0 [expr {[east_x vss] + 2.6}]
+set rt_bottom 3.4
+set rt_y [expr {$rt_bottom + 0.24 + $top_resistor_l / 2.0}]
+set rt_top [contact_y $rt_y $top_resistor_l top]
 set rt_x {}
-foreach role {dummy p n dummy} j {0 1 2 3} {
-    set xr [expr {$block_x0 + 1.2 + $j * 4.0}]
-    place_rppd $xr $rt_y $top_resistor_w $top_resistor_l
+foreach role {dummy n p p n dummy} j {0 1 2 3 4 5} {
+    set x [expr {$rt_x0 + $j * $top_resistor_pitch}]
+    place_rppd $x $rt_y $top_resistor_w $top_resistor_l
     if {$role eq "dummy"} {
-        dummy_tie $xr $rt_y $top_resistor_l
-        to_bus vss $xr $rt_y
+        dummy_tie $x $rt_y $top_resistor_l
+        via $x $rail_y 2 5
     } else {
-        set yb [contact_y $rt_y $top_resistor_l bottom]
-        via $xr $yb 2 4
-        to_bus vdd $xr $yb
-        dict set rt_x $role $xr
+        dict lappend rt_x $role $x
     }
 }
-set rt_top [contact_y $rt_y $top_resistor_l top]
+lassign [dict get $rt_x n] n_left n_right
+lassign [dict get $rt_x p] p_left p_right
 
-# segment columns, serpentine: even columns run down, odd columns up
-proc column_x {c} {global block_x0 column_pitch; return [expr {$block_x0 + 28.5 + $c * $column_pitch}]}
+# halves joined at the top, p side in metal2 and n side over it in metal3
+hwire metal2 $p_left $p_right $rt_top 0.37
+via $n_left $rt_top 2 3
+via $n_right $rt_top 2 3
+hwire metal3 $n_left $n_right $rt_top $track_w
+
+# vdd into the left half of each side, the top taps out of the right ones
+set link_y {tp0 0.2 tn0 1.0 vdd 1.8}
+hwire metal2 $n_left $p_left $rt_bottom 0.37
+foreach {net x} [list vdd $n_left tn0 $n_right tp0 $p_right] {
+    set y [dict get $link_y $net]
+    vwire metal2 $x $y $rt_bottom 0.3
+    via $x $y 2 3
+    via [east_x $net] $y 3 4
+    hwire metal3 [east_x $net] $x $y $track_w
+}
+foreach net {tp0 tn0 vdd} {
+    m4_stub $net [east_x $net] [dict get $link_y $net] [track_of cascode $net]
+}
+
+# vss: the east riser joins the row ties, the bus and the rail under the resistors
+to_bus vss [east_x vss] $rail_y
+via [east_x vss] $rail_y 4 5
+
+# segment columns, serpentine: even columns run up, odd columns down
+
+set column_x0 [expr {$rt_x0 + 5 * $top_resistor_pitch + ($top_resistor_w + 0.44) / 2.0 + 1.3 + ($segment_w + 0.44) / 2.0}]
+set slots [expr {2 * $pairs_per_column + 2}]
+set block_top [expr {$block_bottom + $slots * $slot_pitch}]
+proc column_x {c} {global column_x0 column_pitch; return [expr {$column_x0 + $c * $column_pitch}]}
 proc slot_y {s} {global block_top slot_pitch; return [expr {$block_top - ($s + 0.5) * $slot_pitch}]}
+if {abs([slot_y [expr {$slots - 1}]] - $rail_y) > 0.001} {
+    error "the bottom dummies miss the vss rail at $rail_y"
+}
 
 # contacts of every tap net as column and y
 set taps {}
@@ -511,67 +715,50 @@ set segments [llength $segment_l]
 set columns [expr {($segments + $pairs_per_column - 1) / $pairs_per_column}]
 for {set c 0} {$c < $columns} {incr c} {
     set xc [column_x $c]
-    set down [expr {$c % 2 == 0}]
+    set up [expr {$c % 2 == 0}]
     for {set s 0} {$s < $slots} {incr s} {
-        set position [expr {$down ? $s : $slots - 1 - $s}]
+        set position [expr {$up ? $slots - 1 - $s : $s}]
         set k [expr {$c * $pairs_per_column + ($position - 1) / 2}]
         if {$position == 0 || $position > 2 * $pairs_per_column || $k >= $segments} {
             set l [lindex $segment_l end]
             place_rppd $xc [slot_y $s] $segment_w $l
             dummy_tie $xc [slot_y $s] $l
-            to_bus vss $xc [slot_y $s]
+            if {$s == 0 || $s == $slots - 1} {
+                via $xc [slot_y $s] 2 5
+            } else {
+                # a spare dummy is joined to its neighbour towards the end of the column
+                vwire metal2 $xc [slot_y $s] [slot_y [expr {$up ? $s - 1 : $s + 1}]] 0.4
+            }
             continue
         }
         set side [expr {($position - 1) % 2 ? "p" : "n"}]
         set l [lindex $segment_l $k]
         place_rppd $xc [slot_y $s] $segment_w $l
-        set first [expr {$down ? "top" : "bottom"}]
-        set last [expr {$down ? "bottom" : "top"}]
+        set first [expr {$up ? "bottom" : "top"}]
+        set last [expr {$up ? "top" : "bottom"}]
         dict lappend taps t$side$k [list $c [contact_y [slot_y $s] $l $first]]
         dict lappend taps t$side[expr {$k + 1}] [list $c [contact_y [slot_y $s] $l $last]]
     }
 }
 
+# tap lines run in metal3 over the segments, n to the left of the middle and p to the right
 proc side_x {c side} {
     set xc [column_x $c]
-    return [expr {$side eq "n" ? $xc - 11.4 : $xc + 11.4}]
+    return [expr {$side eq "n" ? $xc - 9.5 : $xc + 9.5}]
 }
 
-# metal2 stub from a contact's end out to the side line
-proc tap_stub {c side y} {
-    set xc [column_x $c]
-    set xe [expr {$side eq "n" ? $xc - 9.9 : $xc + 9.9}]
-    hwire metal2 $xe [side_x $c $side] $y 0.4
-}
-
-# top resistors join t0 above the first column
-set xs [side_x 0 n]
-set y0 [lindex [dict get $taps tn0] 0 1]
-via [dict get $rt_x n] $rt_top 2 3
-hwire metal3 [dict get $rt_x n] $xs $rt_top 0.36
-via $xs $rt_top 2 3
-vwire metal2 $xs $y0 $rt_top 0.4
-tap_stub 0 n $y0
-set xs [side_x 0 p]
-set y0 [lindex [dict get $taps tp0] 0 1]
-set yj [expr {$rt_top + 1.0}]
-via [dict get $rt_x p] $rt_top 2 3
-vwire metal3 [dict get $rt_x p] $rt_top $yj 0.36
-hwire metal3 [dict get $rt_x p] $xs $yj 0.36
-via $xs $yj 2 3
-vwire metal2 $xs $y0 $yj 0.4
-tap_stub 0 p $y0
-
-# top taps down to their buses for the drain clamps
+# top resistors into t0 at the foot of the first column
 foreach side {n p} {
-    set points [dict get $taps t${side}0]
+    set y [dict get $link_y t${side}0]
     set xs [side_x 0 $side]
-    set ys [expr {[lindex $points 0 1] + 3.0}]
-    via $xs $ys 2 4
-    to_bus t${side}0 $xs $ys
+    hwire metal3 [expr {$side eq "n" ? $n_right : $p_right}] $xs $y $track_w
+    vwire metal3 $xs [expr {$y - 0.18}] [lindex [dict get $taps t${side}0] 0 1] $track_w
 }
 
-# tap nets: a side line within a column, a metal3 jog at the column turns
+# at a turn both lines reach the same far level, so the two sides carry equal metal
+set jog_y [dict create \
+    top,n [expr {$block_top + 1.0}] top,p [expr {$block_top + 1.8}] \
+    bottom,n [expr {$block_bottom - 1.0}] bottom,p [expr {$block_bottom - 1.8}]]
 set port 9
 foreach side {n p} {
     for {set k 0} {$k <= $segments} {incr k} {
@@ -579,52 +766,47 @@ foreach side {n p} {
         set points [dict get $taps $net]
         foreach point $points {
             lassign $point c y
-            tap_stub $c $side $y
+            via [side_x $c $side] $y 2 3
         }
-        if {[llength $points] == 2} {
-            lassign [lindex $points 0] c1 y1
+        lassign [lindex $points 0] c1 y1
+        if {[llength $points] == 1} {
+            vwire metal3 [side_x $c1 $side] [expr {$y1 - 0.6}] [expr {$y1 + 0.6}] $track_w
+        } else {
             lassign [lindex $points 1] c2 y2
             if {$c1 == $c2} {
-                vwire metal2 [side_x $c1 $side] $y1 $y2 0.4
+                vwire metal3 [side_x $c1 $side] $y1 $y2 $track_w
             } else {
-                set turn_at_bottom [expr {$c1 % 2 == 0}]
-                set offset [expr {$side eq "n" ? 1.0 : 2.0}]
-                set yj [expr {$turn_at_bottom ? $block_bottom - $offset : $block_top + $offset}]
+                set end [expr {$c1 % 2 == 0 ? "top" : "bottom"}]
+                set yj [dict get $jog_y $end,$side]
+                set yfar [expr {$end eq "top" ? [dict get $jog_y top,p] + 0.18 : [dict get $jog_y bottom,p] - 0.18}]
                 foreach {c y} [list $c1 $y1 $c2 $y2] {
-                    vwire metal2 [side_x $c $side] $y $yj 0.4
-                    via [side_x $c $side] $yj 2 3
+                    vwire metal3 [side_x $c $side] $y $yfar $track_w
+                    via [side_x $c $side] $yj 3 4
                 }
-                hwire metal3 [side_x $c1 $side] [side_x $c2 $side] $yj 0.36
+                hwire metal4 [side_x $c1 $side] [side_x $c2 $side] $yj $track_w
             }
         }
-        lassign [lindex $points 0] c y
-        set xl [expr {([column_x $c] + [side_x $c $side]) / 2.0}]
-        name_net $net metal2 $xl $y [expr {$port + $k}]
+        name_net $net metal3 [side_x $c1 $side] $y1 [expr {$port + $k}]
     }
     incr port [expr {$segments + 1}]
 }
 
-# bus ends and the names of ports and probed nets
-set bus_x1 [expr {[riser_x [lindex $risers end]] - 1.0}]
-set bus_x2 [expr {max($row_x2 + 2.0, [column_x [expr {$columns - 1}]] + 12.0)}]
-foreach net {vss vdd} offset {1.0 2.0} {
-    set yr [dict get $rail_y $net]
-    set yb [dict get $bus_y $net]
-    hwire metal5 [expr {$bus_x1 - $offset}] [expr {$bus_x2 + $offset}] $yr $bus_w
-    foreach x [list [expr {$bus_x1 - $offset}] [expr {$bus_x2 + $offset}]] {
-        m4_stub $net $x $yr $yb
-        via $x $yr 4 5 0.8
-        via $x $yb 4 5 0.8
-    }
-}
+# vss rails over the end dummies, joined at the east edge
+set x_right [expr {[column_x [expr {$columns - 1}]] + 12.2}]
+set x_block [expr {[column_x 0] - 10.6}]
+hwire metal5 0.0 $x_right $rail_y $bus_w
+hwire metal5 $x_block $x_right [slot_y 0] $bus_w
+vwire metal5 $x_right [expr {$rail_y - $bus_w / 2.0}] [expr {[slot_y 0] + $bus_w / 2.0}] $bus_w
+name_net vss metal5 [expr {$x_right - 0.2}] [expr {($rail_y + [slot_y 0]) / 2.0}] [expr {[lsearch $ports vss] + 1}]
+
+# buses, each only as long as its ends
 foreach net $buses {
+    set xs [dict get $bus_ends $net]
     set y [dict get $bus_y $net]
-    set extra [expr {$net in {vdd vss} ? ($net eq "vss" ? 1.0 : 2.0) : 0.0}]
-    hwire metal5 [expr {$bus_x1 - $extra}] [expr {$bus_x2 + $extra}] $y $bus_w
-    if {$net in $ports} {
-        name_net $net metal5 [expr {$bus_x1 + 0.5}] $y [expr {[lsearch $ports $net] + 1}]
-    } elseif {$net in $probed} {
-        name_net $net metal5 [expr {$bus_x1 + 0.5}] $y
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+    hwire metal5 $x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] $y $bus_w
+    if {$net ne "vss"} {
+        name_net $net metal5 [expr {$x1 + 0.5}] $y
     }
 }
 

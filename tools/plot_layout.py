@@ -24,5 +24,6 @@ while not node.at_end():
     view.set_layer_properties(node, props)
     node.next()
 
+bbox = view.cellview(0).layout().top_cell().dbbox()
 view.zoom_fit()
-view.save_image(png, 900, 900)
+view.save_image(png, 900, round(900 * bbox.height() / bbox.width()))
