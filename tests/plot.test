@@ -115,13 +115,29 @@ test plot-figures-missing-file {a missing log is rejected} -body {
     datasheet::figures [case no_such_command.log] {offset_untrimmed_uv}
 } -returnCodes error -match glob -result {*no_such_command.log: no such file}
 
+test plot-part-pass {the one part line of a passed trim} -body {
+    datasheet::part [case plot_trim_pass.log]
+} -result {part typ-sample1 status pass reason within-limit code -1 residual_uv -26.85 temp 26.998 limit_uv 100.0}
+
+test plot-part-failed {a part logged as failed is rejected with its reason} -body {
+    datasheet::part [case plot_trim_failed.log]
+} -returnCodes error -match glob -result {*plot_trim_failed.log: typ-sample1 failed its trim (simulation-failed)}
+
 test plot-part-two {a production log of two lines is rejected} -body {
     datasheet::part [case plot_trim_two_parts.log]
 } -returnCodes error -match glob -result {*plot_trim_two_parts.log: 2 part lines where one was expected}
 
 test plot-part-garbled {a part line without its residual is rejected} -body {
     datasheet::part [case plot_trim_garbled.log]
-} -returnCodes error -match glob -result {*plot_trim_garbled.log:1: garbled part line: *}
+} -returnCodes error -match glob -result {*plot_trim_garbled.log:1: garbled part line: part=typ-sample1 status=pass * residual_uv= temp=27 *}
+
+test plot-part-old {a part line without status, reason and limit is rejected} -body {
+    datasheet::part [case plot_trim_old.log]
+} -returnCodes error -match glob -result {*plot_trim_old.log:1: garbled part line: part=typ-sample1 code=-1 residual_uv=-26.850 temp=27}
+
+test plot-part-missing {a missing production log is rejected} -body {
+    datasheet::part [case no_such_trim.log]
+} -returnCodes error -match glob -result {*no_such_trim.log: no such log}
 
 # trimmed samples
 
@@ -158,9 +174,40 @@ test plot-samples-gap {a missing sample folder is caught} -body {
 test plot-samples-wrong-part {a production log of another part is caught} -body {
     set run [run_folder wrong_part]
     set folder [file join $run spec trim typ_sample_2]
-    edit [file join $folder trim.log] {^part=} {"part=typ-sample3 code=-3 residual_uv=+32.500 temp=27"}
+    edit [file join $folder trim.log] {^part=} {"part=typ-sample3 status=pass reason=within-limit code=-3 residual_uv=+32.500 temp=27.002 limit_uv=100"}
     datasheet::sample $folder typ-sample2
 } -returnCodes error -match glob -result {*typ_sample_2/trim.log: logs part typ-sample3 where typ-sample2 was expected}
+
+test plot-samples-failed {a sample logged as failed is not plotted} -body {
+    set run [run_folder failed]
+    set folder [file join $run spec trim typ_sample_2]
+    edit [file join $folder trim.log] {^part=} {"part=typ-sample2 status=fail reason=over-limit code=-3 residual_uv=+132.500 temp=27.002 limit_uv=100"}
+    datasheet::sample $folder typ-sample2
+} -returnCodes error -match glob -result {*typ_sample_2/trim.log: typ-sample2 failed its trim (over-limit)}
+
+test plot-samples-temperature {a trim far from 27 C is caught, and one near it is read as logged} -body {
+    set result {}
+    foreach temp {27.04 -26.998 54.004 none} {
+        set run [run_folder temperature]
+        set folder [file join $run spec trim typ_sample_2]
+        edit [file join $folder trim.log] {^part=} [list "part=typ-sample2 status=pass reason=within-limit code=-3 residual_uv=+32.500 temp=$temp limit_uv=100"]
+        catch {datasheet::sample $folder typ-sample2} message
+        lappend result [regsub -all {\S*/typ_sample_2/} $message {}]
+    }
+    set result
+} -result {{verify.log: the residual was read at 27.002 C, where trim.log logs 27.04 C} {trim.log: typ-sample2 was trimmed at -26.998 C, not 27 C} {trim.log: typ-sample2 was trimmed at 54.004 C, not 27 C} {trim.log: typ-sample2 passed with no temperature}}
+
+test plot-samples-limit {a pass against another limit, or beyond its own, is caught} -body {
+    set result {}
+    foreach {residual limit} {+32.500 200 +132.500 100 -132.500 100} {
+        set run [run_folder limit]
+        set folder [file join $run spec trim typ_sample_2]
+        edit [file join $folder trim.log] {^part=} [list "part=typ-sample2 status=pass reason=within-limit code=-3 residual_uv=$residual temp=27.002 limit_uv=$limit"]
+        catch {datasheet::sample $folder typ-sample2} message
+        lappend result [regsub -all {\S*/typ_sample_2/} $message {}]
+    }
+    set result
+} -result {{trim.log: typ-sample2 was judged against 200 uV, where the plots draw the limit at 100 uV} {trim.log: typ-sample2 passed with a residual of 132.500 uV, beyond its limit of 100 uV} {trim.log: typ-sample2 passed with a residual of -132.500 uV, beyond its limit of 100 uV}}
 
 test plot-samples-residual {a residual that disagrees with the figures is caught} -body {
     set run [run_folder residual]
@@ -172,21 +219,21 @@ test plot-samples-residual {a residual that disagrees with the figures is caught
 test plot-samples-verify {a verify run of another residual is caught} -body {
     set run [run_folder verify]
     set folder [file join $run spec trim typ_sample_2]
-    edit [file join $folder verify.log] {temp=27 load=vss} {"point code=-3 temp=27 load=vss vos_uv=40.5"}
+    edit [file join $folder verify.log] {temp=27\.002 load=vss} {"point code=-3 temp=27.002 load=vss vos_uv=40.5"}
     datasheet::sample $folder typ-sample2
 } -returnCodes error -match glob -result {*typ_sample_2/verify.log: residual 40.500 uV at 27 C, where *trim.log logs 32.500}
 
 test plot-samples-cold {a verify run that stops short of -40 C is caught} -body {
     set run [run_folder cold]
     set folder [file join $run spec trim typ_sample_2]
-    edit [file join $folder verify.log] {temp=-40 load=mid} {}
+    edit [file join $folder verify.log] {temp=-39\.998 load=mid} {}
     datasheet::sample $folder typ-sample2
 } -returnCodes error -match glob -result {*typ_sample_2/verify.log: no point at code -3, -40 C, load mid}
 
 test plot-samples-sentinel {a failed point of the verify run is caught} -body {
     set run [run_folder sentinel]
     set folder [file join $run spec trim typ_sample_2]
-    edit [file join $folder verify.log] {temp=55 load=vss} {"point code=-3 temp=55 load=vss vos_uv=-9.99e9"}
+    edit [file join $folder verify.log] {temp=55\.002 load=vss} {"point code=-3 temp=55.002 load=vss vos_uv=-9.99e9"}
     datasheet::sample $folder typ-sample2
 } -returnCodes error -match glob -result {*typ_sample_2/verify.log:* still holds the sentinel*}
 
@@ -196,8 +243,8 @@ test plot-samples-worst-reading {of two readings at one temperature the worse is
         set run [run_folder twice]
         set folder [file join $run spec trim typ_sample_2]
         set path [file join $folder verify.log]
-        edit $path {temp=25 load=mid} [list "point code=-3 temp=25 load=mid vos_uv=[lindex $pair 0]"]
-        edit $path {temp=25 load=mid vos_uv=25\.6} [list "point code=-3 temp=25 load=mid vos_uv=[lindex $pair 1]"]
+        edit $path {temp=25\.002 load=mid} [list "point code=-3 temp=25.002 load=mid vos_uv=[lindex $pair 0]"]
+        edit $path {temp=25\.002 load=mid vos_uv=25\.6} [list "point code=-3 temp=25.002 load=mid vos_uv=[lindex $pair 1]"]
         set curve [dict get [datasheet::sample $folder typ-sample2] curves mid]
         lappend result [dict get $curve 25]
     }
@@ -380,6 +427,22 @@ test plot-script-missing-file {a missing file stops the script and no plot is wr
     lassign [plot_script $run $out] status output
     list $status $output [file exists $out]
 } -match glob -result {1 {plot_datasheet: */spec/noise/typ/noise_density.txt: no such file} 0}
+
+test plot-script-failed-part {a failed part stops the script and no plot is written} -body {
+    set run [run_folder script_failed]
+    edit [file join $run spec trim typ_sample_3 trim.log] {^part=} {"part=typ-sample3 status=fail reason=beyond-span code=-31 residual_uv=-212.500 temp=27.002 limit_uv=100"}
+    set out [file join $scratch script_failed_out]
+    lassign [plot_script $run $out] status output
+    list $status $output [file exists $out]
+} -match glob -result {1 {plot_datasheet: */typ_sample_3/trim.log: typ-sample3 failed its trim (beyond-span)} 0}
+
+test plot-script-garbled-part {a garbled part line stops the script and no plot is written} -body {
+    set run [run_folder script_garbled]
+    edit [file join $run spec trim typ_sample_5 trim.log] {^part=} {"part=typ-sample5 status=pass reason=within-limit code=-1 residual_uv=+12.500 temp=27.002"}
+    set out [file join $scratch script_garbled_out]
+    lassign [plot_script $run $out] status output
+    list $status $output [file exists $out]
+} -match glob -result {1 {plot_datasheet: */typ_sample_5/trim.log:1: garbled part line: part=typ-sample5 * temp=27.002} 0}
 
 test plot-script-keeps-old {a garbled file leaves the plots of an earlier run in place} -body {
     set out [file join $scratch script_keeps_out]

@@ -22,6 +22,8 @@ namespace eval ::datasheet {
 
     # limits of the specification
     variable offset_limit_uv 100.0
+    variable trim_temperature 27.0
+    variable trim_temperature_margin 0.05
     variable drift_limit_uv_per_c 3.0
     variable span_limit_mv 3.5
     variable step_limit_uv 120.0
@@ -74,24 +76,41 @@ proc ::datasheet::figures {path names} {
     return $found
 }
 
-# The one line of the production log: part, code, residual and temperature.
+# The one part line of a production log, which must be a pass.
 proc ::datasheet::part {path} {
-    set parts {}
-    set number 0
-    foreach line [lines $path] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^part=(\S+) code=([-+]?[0-9]+) residual_uv=(\S+) temp=(\S+)$} $line -> name code residual temp]} {
-            error "$path:$number: garbled part line: $line"
-        }
-        lappend parts [dict create part $name code [scan $code %d] \
-            residual_uv [intrim::plot::number $residual "$path:$number: residual"] \
-            temp [intrim::plot::number $temp "$path:$number: temperature"]]
-    }
+    variable offset_limit_uv
+    variable trim_temperature
+    variable trim_temperature_margin
+    set parts [intrim::trim::read_log $path]
     if {[llength $parts] != 1} {
         error "$path: [llength $parts] part lines where one was expected"
     }
-    return [lindex $parts 0]
+    set part [lindex $parts 0]
+    set name [dict get $part part]
+    if {[dict get $part status] ne "pass"} {
+        error "$path: $name failed its trim ([dict get $part reason])"
+    }
+    foreach {key what} {code code residual_uv residual temp temperature} {
+        if {[dict get $part $key] eq ""} {
+            error "$path: $name passed with no $what"
+        }
+    }
+    set limit [dict get $part limit_uv]
+    if {$limit != $offset_limit_uv} {
+        error [format "%s: %s was judged against %g uV, where the plots draw the limit at %g uV" \
+            $path $name $limit $offset_limit_uv]
+    }
+    if {abs([dict get $part residual_uv]) > $limit} {
+        error [format "%s: %s passed with a residual of %.3f uV, beyond its limit of %g uV" \
+            $path $name [dict get $part residual_uv] $limit]
+    }
+
+    # The temperature is the one the circuit printed, so it is held to 27 C
+    # within a margin instead of being compared exactly.
+    if {abs([dict get $part temp] - $trim_temperature) > $trim_temperature_margin} {
+        error [format "%s: %s was trimmed at %g C, not %g C" $path $name [dict get $part temp] $trim_temperature]
+    }
+    return $part
 }
 
 # The kind of input stage that a bench folder simulated, from the cells that
@@ -153,7 +172,8 @@ proc ::datasheet::sample_folders {trim corner} {
 # One trimmed part: offset before and after trim, its code, its box drift
 # and its offset against temperature for each load, the worst reading where
 # a temperature is read twice. The production log, the figures and the
-# verify run must agree on the residual.
+# verify run must agree on the residual, and the log and the verify run on
+# the temperature of the trim.
 proc ::datasheet::sample {folder part_name} {
     variable temperatures
     variable loads
@@ -163,9 +183,6 @@ proc ::datasheet::sample {folder part_name} {
     set part [part $log]
     if {[dict get $part part] ne $part_name} {
         error "$log: logs part [dict get $part part] where $part_name was expected"
-    }
-    if {[dict get $part temp] != 27} {
-        error "$log: trimmed at [dict get $part temp] C, not 27 C"
     }
     set residual [dict get $part residual_uv]
     if {abs($residual - [dict get $figures offset_trimmed_uv]) > 0.01} {
@@ -177,9 +194,14 @@ proc ::datasheet::sample {folder part_name} {
     set points [intrim::trim::read_points $verify]
     set code [dict get $part code]
     intrim::trim::require $verify $points $code $temperatures $loads
-    set again [intrim::trim::residual_uv $verify $points $code]
+    set trimmed [intrim::trim::residual_point $verify $points $code]
+    set again [dict get $trimmed vos_uv]
     if {abs($again - $residual) > 0.01} {
         error [format "%s: residual %.3f uV at 27 C, where %s logs %.3f" $verify $again $log $residual]
+    }
+    if {abs([dict get $trimmed temp] - [dict get $part temp]) > 0.001} {
+        error [format "%s: the residual was read at %g C, where %s logs %g C" \
+            $verify [dict get $trimmed temp] $log [dict get $part temp]]
     }
     set curves [dict create]
     foreach load $loads {

@@ -2,13 +2,17 @@
 # that tools/plot_datasheet.tcl reads and known answers:
 #   sample i of count: offset before trim 100 i - 512.5 uV, code the nearest
 #   to that over 115 uV, residual r at 27 C on load vss and 0.8 r on load mid,
-#   drift 0.1 i uV/C on load mid and 0.05 i uV/C (falling) on load vss
+#   drift 0.1 i uV/C on load mid and 0.05 i uV/C (falling) on load vss,
+#   logged as a pass against 100 uV
+#   every temperature is printed 0.002 C high, as a circuit may report it
 #   nominal table: 60 - 115 c uV, 3 uV lower above code +10
 #   model: the table plus 5 uV, except 20 uV below it at code +7
 #   open loop, setting s: 100 + s dB, poles at 10 Hz and 1 MHz
 #   noise: 5 nV/rtHz times the root of 1 + 100 Hz/f
 
-namespace eval ::plot_run {}
+namespace eval ::plot_run {
+    variable reported_error 0.002
+}
 
 proc ::plot_run::put {path text} {
     file mkdir [file dirname $path]
@@ -49,6 +53,12 @@ proc ::plot_run::offset {index temp load} {
     return [expr {$residual - 0.05 * $index * ($temp - 27)}]
 }
 
+# temperature as the bench prints it
+proc ::plot_run::reported {temp} {
+    variable reported_error
+    format %g [expr {$temp + $reported_error}]
+}
+
 proc ::plot_run::table_offset {code} {
     expr {60.0 - 115.0 * $code - ($code > 10 ? 3.0 : 0.0)}
 }
@@ -58,7 +68,8 @@ proc ::plot_run::sample {folder index core} {
     set residual [residual $index]
     put [file join $folder command.log] [format "first_step_plus_uv = -115\nfirst_step_minus_uv = 115\noffset_untrimmed_uv = %.6g\noffset_trimmed_uv = %.6g\ndrift_uv_per_c = %.6g\nbest_code = %d\ncodes_measured = 4\n" \
         [untrimmed $index] $residual [expr {0.1 * $index}] $code]
-    put [file join $folder trim.log] [format "part=typ-sample%d code=%+d residual_uv=%+.3f temp=27\n" $index $code $residual]
+    put [file join $folder trim.log] [format "part=typ-sample%d status=pass reason=within-limit code=%+d residual_uv=%+.3f temp=%s limit_uv=100\n" \
+        $index $code $residual [reported 27]]
 
     set text "\nCircuit: * intrim offset in unity gain\n\n"
     foreach load {mid vss} {
@@ -71,7 +82,7 @@ proc ::plot_run::sample {folder index core} {
         }
         append text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
         foreach temp $temps {
-            append text [format "point code=%d temp=%d load=%s vos_uv=%.6g\n" $code $temp $load [offset $index $temp $load]]
+            append text [format "point code=%d temp=%s load=%s vos_uv=%.6g\n" $code [reported $temp] $load [offset $index $temp $load]]
         }
     }
     put [file join $folder verify.log] $text
