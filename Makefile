@@ -11,9 +11,11 @@ all: check-generated function
 generate:
 	$(TCLSH) tools/gen_trim.tcl spice
 
-# node guesses of the closed-loop benches, from simulations at the three corners
+# node guesses of the closed-loop benches, from simulations at the three corners, and the
+# supply ramp that replaces them in the decks
 nodeset:
 	$(TCLSH) tools/gen_nodeset.tcl benches/nodeset.spice
+	$(TCLSH) tools/gen_ramp_start.tcl benches/nodeset.spice benches/guesses.spice benches/ramp_start.spice benches/temperature_start.spice
 
 check-generated:
 	rm -rf build/gen && mkdir -p build/gen
@@ -21,6 +23,10 @@ check-generated:
 	diff -u spice/trim_switches.sp build/gen/trim_switches.sp
 	diff -u spice/input_stage.sp build/gen/input_stage.sp
 	diff -u spice/intrim.sp build/gen/intrim.sp
+	$(TCLSH) tools/gen_ramp_start.tcl benches/nodeset.spice build/gen/guesses.spice build/gen/ramp_start.spice build/gen/temperature_start.spice
+	diff -u benches/temperature_start.spice build/gen/temperature_start.spice
+	diff -u benches/guesses.spice build/gen/guesses.spice
+	diff -u benches/ramp_start.spice build/gen/ramp_start.spice
 
 cases:
 	$(TCLSH) tests/cases/make_cases.tcl

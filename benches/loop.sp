@@ -1,58 +1,94 @@
 * intrim loop: open-loop gain and phase margin into 10 kOhm and 10 pF
 .include ../spice/intrim.sp
 
-vsupply vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+vsupply vdd 0 dc {vdd} pwl 0 0 10u {vdd}
+vmid mid 0 dc {vdd/2} pwl 0 0 10u {vdd/2}
 
 * inputs through equal source resistance
 vinp inp_source mid dc 0 ac 0
 rsource_p inp_source inp 1k
 rsource_n feedback inn 1k
 
-* dc servo: the inductor closes the follower at dc and opens it above 1 mHz
-lservo out feedback 1e9
-cinject feedback inject 1
-vinject inject mid dc 0 ac 1
+* the follower is closed at dc and in the ramp; the loop is broken at the output for a voltage
+* and a current injection, whose two responses give the loop gain with both sides' loading
+vprobe feedback out dc 0 ac 1
+iprobe 0 feedback dc 0 ac 0
 
 xamp vdd 0 inp inn out ts tm4 tm3 tm2 tm1 tm0 intrim
 
 * load returned to vdd/2, or to vss
-vreturn return 0 {vdd/2}
+vreturn return 0 dc {vdd/2} pwl 0 0 10u {vdd/2}
 rload out return 10k
 cload out mid 10p
 
-* trim pins through 1 kOhm, at the code trimcode (0 or +31) of the node guesses
-vmagnitude magnitude 0 {trimcode == 31 ? vdd : 0}
-rts ts 0 1k
+* trim pins through 1 kOhm at the code trimcode of benches/guesses.spice: 0, +31 or -31
+vsign sign 0 dc {trimcode < 0 ? vdd : 0} pwl 0 0 10u {trimcode < 0 ? vdd : 0}
+vmagnitude magnitude 0 dc {trimcode != 0 ? vdd : 0} pwl 0 0 10u {trimcode != 0 ? vdd : 0}
+rts sign ts 1k
 rtm4 magnitude tm4 1k
 rtm3 magnitude tm3 1k
 rtm2 magnitude tm2 1k
 rtm1 magnitude tm1 1k
 rtm0 magnitude tm0 1k
 
-* node guesses, because source stepping alone fails at -40 C and in some mismatch samples
-.include nodeset.spice
+* node guesses from the state at the end of a supply ramp at code 0
+.include ramp_start.spice
 .control
 set noaskquit
-* newton from the node guesses first, then source stepping; gmin stepping never converges here
-option gminsteps=0
 
-* reset brings back the deck's sources, so each setting states its load return
-foreach setting 1 2 3 4
-  if $setting = 2
-    alterparam trimcode=31
+* settings 1 to 6: code 0, +31 and -31, each with the load to vdd/2 and then to vss; every code takes
+* its node guesses from a supply ramp of its own, because the decoder's nets flip with the code and a
+* sweep of the sign pin at code 31 passes through states that fail to converge at -40 C
+foreach setting 1 2 3 4 5 6
+  if $setting = 3 | $setting = 5
+    if $setting = 3
+      alterparam trimcode=31
+    else
+      alterparam trimcode=-31
+    end
+    reset
+    option reltol=1e-4
+    tran 100n 30u 0 1u uic
+    let last = length(v(out)) - 1
+    let index = 0
+    foreach net $guessnets
+      let index = index + 1
+      let guess = v($net)[last]
+      alterparam guess$&index = $&guess
+    end
+    destroy all
     reset
   end
-  if $setting = 3
+  if $setting = 2 | $setting = 4 | $setting = 6
     alter vreturn dc=0
   end
-  if $setting = 4
-    alterparam trimcode=0
-    reset
-    alter vreturn dc=0
+  * newton from the guesses, then source stepping; gmin stepping never converges here
+  option gminsteps=0
+  destroy all
+
+  * drain clamps at balance, off by design; two units a side
+  if $setting = 1
+    op
+    let clamp_n = abs(@n.xamp.xcore.xmclampn1.nsg13_hv_nmos[ids] + @n.xamp.xcore.xmclampn2.nsg13_hv_nmos[ids])
+    let clamp_p = abs(@n.xamp.xcore.xmclampp1.nsg13_hv_nmos[ids] + @n.xamp.xcore.xmclampp2.nsg13_hv_nmos[ids])
+    let clamp_na = max(clamp_n, clamp_p) * 1e9
+    print clamp_na
+    destroy all
   end
-  ac dec 20 0.1 100meg
-  let loop = -v(out)/v(inn)
+
+  * voltage injection, then current injection
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 10 1 100meg
+  let tv = -v(out)/v(feedback)
+  let forward = v(out)/(v(inp) - v(inn))
+  let sense_n = v(xamp.tn31)/(v(inp) - v(inn))
+  let sense_p = v(xamp.tp31)/(v(inp) - v(inn))
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 10 1 100meg
+  let ti = i(vprobe)/(1 - i(vprobe))
+  let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   meas ac gain_db find loop_db at=1
@@ -60,19 +96,33 @@ foreach setting 1 2 3 4
   meas ac lag_deg find loop_deg when loop_db=0
   let phase_margin_deg = 180 + lag_deg
   let unity_mhz = unity_hz/1e6
-  echo "setting $setting of 4: code 0 and +31 to vdd/2, code +31 and 0 to vss"
+  echo "setting $setting of 6: codes 0, +31 and -31, each with the load to vdd/2, then to vss"
   print phase_margin_deg unity_mhz
   wrdata open_loop_{$setting}.txt loop_db loop_deg
-  destroy all
-end
 
-* sign of the low-frequency gain from inp to out
-alter vinject ac=0
-alter vinp ac=1
-ac dec 10 0.5 2
-let forward = real(v(out)/v(inp))
-meas ac forward_gain find forward at=1
-let gain_sign = forward_gain/abs(forward_gain)
-print gain_sign
+  * sign of the low-frequency gain from the differential input to out
+  if $setting = 1
+    let forward_real = real(ac1.forward)
+    meas ac forward_1hz find forward_real at=1
+    let gain_sign = forward_1hz/abs(forward_1hz)
+    print gain_sign
+  end
+
+  * first-stage load pole: -3 dB point of the loaded sense node, tn31 at code +31, tp31 at code -31
+  if $setting = 3
+    let sense = mag(ac1.sense_n)
+    let sense_corner = sense[0] / sqrt(2)
+    meas ac pole_hz when sense = $&sense_corner fall=1
+    let pole1_mhz = pole_hz / 1e6
+    print pole1_mhz
+  end
+  if $setting = 5
+    let sense = mag(ac1.sense_p)
+    let sense_corner = sense[0] / sqrt(2)
+    meas ac pole_hz when sense = $&sense_corner fall=1
+    let pole_diode_mhz = pole_hz / 1e6
+    print pole_diode_mhz
+  end
+end
 .endc
 .end

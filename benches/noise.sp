@@ -24,8 +24,8 @@ rtm2 pins tm2 1k
 rtm1 pins tm1 1k
 rtm0 pins tm0 1k
 
-* node guesses, because source stepping alone fails at -40 C and in some mismatch samples
-.include nodeset.spice
+* node guesses, from the operating point at 27 C carried to the run's temperature by a sweep
+.include temperature_start.spice
 .control
 set noaskquit
 * newton from the node guesses first, then source stepping; gmin stepping never converges here

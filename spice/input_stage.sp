@@ -20,8 +20,11 @@ xmbp cp nbias vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * drain clamps, gate on the top tap of the other string
 * off at balance, where the gate sits only the switch and segment drop above the drain; once the other side
 * carries no current its tap rises to vdd, and 4u/1u then holds the drain near vdd - 1.2 V with the whole tail
-xmclampn vdd tp0 dn vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmclampp vdd tn0 dp vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* two 2u units a side as drawn; tools/core_netlist.tcl gives the extracted units these names for probes
+xmclampn1 vdd tp0 dn vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmclampn2 vdd tp0 dn vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmclampp1 vdd tn0 dp vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmclampp2 vdd tn0 dp vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cascode bootstrap, two units
 * the replica runs at the cascode's finger density, and its npn13G2 below run at the pair's density, so the pair's vce is one vbe

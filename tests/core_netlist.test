@@ -25,8 +25,14 @@ test core-netlist-npn {every npn13G2 kept gets selft=0, and only devices on one 
     lassign [run [file join $cases core_netlist.spice] $target] status output
     set lines [lines_of $target]
     list $status $output [lsearch -all -inline -glob $lines "X*"] [llength [lsearch -all -glob $lines "Cw*"]]
-} -result [list 0 "core_netlist: 3 npn13G2, 2 devices on one net left out, in [file join $scratch core.spice]" \
-    {{X0 cn inn tail vss npn13g2 nx=1 selft=0} {X1 cp inp tail vss npn13g2 nx=1 selft=0} {X2 cn vss tail vss sg13_hv_nmos w=2u l=0.5u} {X5 tail tail tail vss npn13g2 nx=1 selft=0}} 1]
+} -result [list 0 "core_netlist: 3 npn13G2, 2 devices on one net left out, 2 + 1 clamp units named, in [file join $scratch core.spice]" \
+    {{X0 cn inn tail vss npn13g2 nx=1 selft=0} {X1 cp inp tail vss npn13g2 nx=1 selft=0} {X2 cn vss tail vss sg13_hv_nmos w=2u l=0.5u} {X5 tail tail tail vss npn13g2 nx=1 selft=0} {X9 dn gate cn vss sg13_hv_nmos w=2u l=0.5u}} 1]
+
+test core-netlist-clamps {an nmos between vdd and dn or dp, either way round, takes its clamp name in order} -body {
+    set target [file join $scratch clamps.spice]
+    run [file join $cases core_netlist.spice] $target
+    lsearch -all -inline -glob [lines_of $target] "xmclamp*"
+} -result {{xmclampn1 dn tp0 vdd vss sg13_hv_nmos w=2u l=1u} {xmclampp1 vdd tn0 dp vss sg13_hv_nmos w=2u l=1u} {xmclampn2 vdd tp0 dn vss sg13_hv_nmos w=2u l=1u}}
 
 test core-netlist-twice {a netlist that already sets selft is refused} -body {
     set once [file join $scratch once.spice]

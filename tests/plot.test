@@ -386,12 +386,12 @@ test plot-draw-offset-trim {sample 1 is drawn at its offset before trim across a
 test plot-draw-open-loop {each setting's gain starts at its own height in its own colour} -body {
     set draw [drawing_of open_loop [run_folder draw_loop]]
     set result {}
-    foreach colour {#1f4e9c #8e44ad} {
+    foreach colour {#1f4e9c #8e44ad #117a8b} {
         set index [lsearch -exact $draw "stroke $colour"]
         lappend result [lindex [split [lindex [lindex $draw [expr {$index + 2}]] 1] ,] 1]
     }
     set result
-} -result {61.9 58.5}
+} -result {64.1 60.7 58.5}
 
 test plot-draw-noise {the density starts at 50 nV/rtHz, 1 Hz on a log-log panel} -body {
     set draw [drawing_of noise [run_folder draw_noise]]

@@ -355,6 +355,53 @@ test read-input-offset {the input offset is read beside the tester's reading} -b
     list [dict get $point vos_uv] [dict get $point input_uv] [dict get $point temp]
 } -result {1404.0 1398.9 27.0}
 
+# a run retried with gmin stepping
+
+proc fake_run {folder name text} {
+    set ::decks($name) $text
+    set path [file join [temporaryDirectory] $name.log]
+    set handle [open $path w]
+    if {$name eq "points" || ($name eq "points_gmin" && $::retry_fails)} {
+        puts $handle "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started"
+    }
+    puts $handle "point code=-3 temp=27 load=mid vos_uv=117.37\npoint code=-2 temp=27 load=mid vos_uv=2.644"
+    close $handle
+    return $path
+}
+
+proc retry_setup {} {
+    return [dict create header h.spice netlist n.spice top t.sp vdd 3.3 \
+        folder [temporaryDirectory] simulator fake_run]
+}
+
+test retry-gmin {a run with a transient fallback is repeated once with gmin stepping, whose points count} -body {
+    set ::retry_fails 0
+    array unset ::decks
+    lassign [intrim::trim::measure [retry_setup] points {{-3 27 mid} {-2 27 mid}}] log points
+    list [file tail $log] [lmap point $points {dict get $point vos_uv}] \
+        [string match "*option gminsteps=0 noopiter*" $::decks(points)] \
+        [string match "*option gminsteps=0*" $::decks(points_gmin)] [string match "*option noopiter*" $::decks(points_gmin)]
+} -result {points_gmin.log {117.37 2.644} 1 0 1}
+
+test retry-gmin-fails {a retry that falls back to a transient too fails the part as a simulation that failed} -body {
+    set ::retry_fails 1
+    catch {intrim::trim::measure [retry_setup] points {{-3 27 mid} {-2 27 mid}}} message options
+    list [lindex [dict get $options -errorcode] 2] [string match "*points_gmin.log*transient fallback*" $message]
+} -result {simulation-failed 1}
+
+test retry-other-error {an ngspice error is not retried} -body {
+    set handle [open [file join [temporaryDirectory] broken.log] w]
+    puts $handle "Error: no such vector"
+    close $handle
+    set setup [dict create header h.spice netlist n.spice top t.sp vdd 3.3 folder [temporaryDirectory] \
+        simulator {apply {{folder name text} {return [file join $folder broken.log]}}}]
+    catch {intrim::trim::measure $setup broken {{0 27 mid}}} message
+    set message
+} -match glob -result {*broken.log:1: ngspice error: Error: no such vector}
+
 file delete [file join [temporaryDirectory] parts.log]
+foreach name {points.log points_gmin.log broken.log} {
+    file delete [file join [temporaryDirectory] $name]
+}
 cleanupTests
 file delete -force $scratch

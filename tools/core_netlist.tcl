@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/core_netlist.tcl EXTRACTED OUTPUT
-# Copies an extracted netlist for simulation in two steps. Every npn13G2 gets selft=0, as the
+# Copies an extracted netlist for simulation in three steps. Every npn13G2 gets selft=0, as the
 # schematic has it: the pair, replica and dummy devices dissipate under 2 uW each, and the kit's
 # thermal node stalls the closed-loop operating point of devices at zero current. Every device
 # whose terminals all lie on one net is left out, as LVS leaves it out: it carries no current
 # and no charge, but an npn13G2 held off keeps ngspice's Newton iteration from converging, so a
-# dummy costs every operating point a source-stepping run.
+# dummy costs every operating point a source-stepping run. Every NMOS whose channel runs between
+# vdd and dn (dp) is a unit of a drain clamp and takes the schematic's name xmclampn1, xmclampn2
+# (xmclampp1, ...) in netlist order, so that benches can probe its current on either netlist.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh tools/core_netlist.tcl EXTRACTED OUTPUT"
@@ -34,6 +36,7 @@ proc terminals {line} {
 
 set npn 0
 set dropped 0
+set clamps [dict create n 0 p 0]
 set result {}
 foreach line $lines {
     if {[regexp {^\+} $line]} {
@@ -59,6 +62,15 @@ foreach line $lines {
         append line " selft=0"
         incr npn
     }
+    if {[regexp -nocase {^x\S*(\s+\S+){4}\s+sg13_hv_nmos\M} $line]} {
+        lassign [terminals $line] drain gate far_end
+        foreach side {n p} {
+            if {[lsort [list $drain $far_end]] eq [list d$side vdd]} {
+                dict incr clamps $side
+                regsub {^\S+} $line "xmclamp$side[dict get $clamps $side]" line
+            }
+        }
+    }
     lappend result $line
 }
 if {!$npn} {
@@ -71,4 +83,4 @@ set handle [open $target.new w]
 puts -nonewline $handle [join $result \n]
 close $handle
 file rename -force $target.new $target
-puts "core_netlist: $npn npn13G2, $dropped devices on one net left out, in $target"
+puts "core_netlist: $npn npn13G2, $dropped devices on one net left out, [dict get $clamps n] + [dict get $clamps p] clamp units named, in $target"

@@ -14,9 +14,11 @@ namespace eval ::datasheet {
     variable temperatures {27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 55 85}
     variable settings {
         1 "code 0, load to vdd/2"
-        2 "code +31, load to vdd/2"
-        3 "code +31, load to vss"
-        4 "code 0, load to vss"
+        2 "code 0, load to vss"
+        3 "code +31, load to vdd/2"
+        4 "code +31, load to vss"
+        5 "code -31, load to vdd/2"
+        6 "code -31, load to vss"
     }
     variable plots {offset_trim offset_temperature trim_transfer open_loop noise}
 

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide intrim::plot 1.0
 
 namespace eval ::intrim::plot {
-    variable colours {#1f4e9c #c0392b #27864a #8e44ad #d4860b}
+    variable colours {#1f4e9c #c0392b #27864a #8e44ad #d4860b #117a8b}
     variable limit_colour #555555
 }
 

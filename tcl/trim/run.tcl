@@ -27,8 +27,9 @@ proc ::intrim::trim::pin_levels {code vdd} {
 # pins come through 1 kOhm from the tester's drivers. The closed loop needs
 # source stepping from a cold start, so the plain first iteration and gmin
 # stepping are left out; a point that needs the transient fallback is
-# rejected by read_points.
-proc ::intrim::trim::fixture {header netlist top vdd code} {
+# rejected by read_points. A run retried after such a point lets gmin stepping
+# go before source stepping (aid gmin).
+proc ::intrim::trim::fixture {header netlist top vdd code {aid source}} {
     variable source_ohms
     variable load_ohms
     variable load_farads
@@ -44,7 +45,11 @@ proc ::intrim::trim::fixture {header netlist top vdd code} {
     foreach pin $pins level [pin_levels $code $vdd] {
         lappend lines "v$pin ${pin}_drive 0 $level" "r$pin ${pin}_drive $pin $pin_ohms"
     }
-    lappend lines ".control" "set noaskquit" "option gminsteps=0 noopiter"
+    if {$aid eq "gmin"} {
+        lappend lines ".control" "set noaskquit" "option noopiter"
+    } else {
+        lappend lines ".control" "set noaskquit" "option gminsteps=0 noopiter"
+    }
     return $lines
 }
 
@@ -60,9 +65,9 @@ proc ::intrim::trim::return_volts {load vdd} {
 # neighbour's value. The offset is read as a tester reads it, V(OUT) - V(MID),
 # where the equal source resistances cancel the bias currents, and the
 # temperature is the one that the circuit reports.
-proc ::intrim::trim::table_deck {header netlist top vdd points} {
+proc ::intrim::trim::table_deck {header netlist top vdd points {aid source}} {
     variable sentinel
-    set lines [fixture $header $netlist $top $vdd 0]
+    set lines [fixture $header $netlist $top $vdd 0 $aid]
     foreach point $points {
         lassign $point code temp load
         lappend lines "destroy all" "let vos_uv = $sentinel" "let temp_now = $sentinel" \
@@ -148,11 +153,23 @@ proc ::intrim::trim::run_deck {setup name text} {
 }
 
 # Runs the points in one fresh ngspice run and returns the log and the
-# points read back, with every wanted point checked present.
+# points read back, with every wanted point checked present. Source stepping
+# from a cold start fails now and then on one code of one mismatch sample,
+# where gmin stepping ahead of it converges; gmin stepping costs several times
+# as much on every other point, so a run with a point that fell back to a
+# transient is repeated once with it, in a run of its own name.
 proc ::intrim::trim::measure {setup name points} {
     dict with setup {}
     set log [run_deck $setup $name [table_deck $header $netlist $top $vdd $points]]
-    set found [read_points $log]
+    try {
+        set found [read_points $log]
+    } trap {INTRIM TRIM simulation-failed} {message} {
+        if {![string match "*transient fallback*" $message]} {
+            return -code error -errorcode {INTRIM TRIM simulation-failed} $message
+        }
+        set log [run_deck $setup ${name}_gmin [table_deck $header $netlist $top $vdd $points gmin]]
+        set found [read_points $log]
+    }
     foreach point $points {
         lassign $point code temp load
         require $log $found $code $temp $load

@@ -117,7 +117,7 @@ proc ::plot_run::write {run {count 11} {model 1} {core extracted}} {
     }
 
     set loop [file join $spec loop typ]
-    for {set setting 1} {$setting <= 4} {incr setting} {
+    for {set setting 1} {$setting <= 6} {incr setting} {
         set text ""
         for {set step 0} {$step <= 180} {incr step} {
             set frequency [expr {0.1 * 10.0 ** ($step / 20.0)}]
