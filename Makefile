@@ -40,7 +40,8 @@ signoff:
 
 test: check-generated model logic tcltest layout extract rules signoff
 
-function:
+# the function bench simulates the extracted core with the model compiled for ngspice
+function: extract model
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
 # block benches by hand, one corner
