@@ -400,3 +400,80 @@ Datasheet plots
   chunk alone.
 - In ``wrdata loop_$setting.txt`` ngspice reads the variable name as
   ``setting.txt``. The name is written ``{$setting}``.
+
+Offset reading
+--------------
+
+Every offset bench read V(OUT) - V(INP) in the follower. Both inputs had
+1 kOhm, but the reading against INP carried the bias current of INN through
+the feedback resistor, 38.5 uV at typ and 27 C. The nominal part read
+64.9 uV against an input offset of 26.4 uV, so the procedure picked code +1
+and left the part near -88 uV at its inputs. The benches now read V(OUT) -
+V(MID), where MID drives INP through the same 1 kOhm, so the two bias
+currents cancel as they do on a tester, and the verify run prints V(INN) -
+V(INP) beside it. Their difference is the offset current through 1 kOhm
+(0.04 uV on the nominal part, 1.5 uV at worst over 40 samples), and the
+nominal part stays at code 0.
+
+Redrawn core
+------------
+
+- Vias on the rppd contact bars were centred on a 2.5 nm half grid and
+  rounded to 0.195 um cuts. Magic's DRC passed, but Magic wrote no cut for
+  them into the GDS, so LVS on the GDS found 12 segment ends open. Every via
+  centre is now snapped to the 5 nm grid before it is drawn.
+- The first draft put the tail halves in a row of their own, and the
+  placement measure found their 12 fingers 27 um below the cascodes' centre.
+  The tail is now two rows placed point-symmetric about the cascode row.
+- In the first draft dp carried 5.6 fF more than dn, because its track ran
+  beside vdd. dn now runs above the cascode row and dp below it (20.5 and
+  20.0 fF extracted).
+
+Operating points at the crossings of the ranges
+-----------------------------------------------
+
+At ss transistors with wcs passives, -40 C and 3.6 V, source stepping of the
+follower failed in the loop, cmrr, noise and register benches, and the
+transient fallback then stopped on a time step too small after up to 16
+minutes a run. The node guesses of ``benches/nodeset.spice`` are parabolas in
+vdd through the three corners, so at 3.6 V and -40 C they hold the fast_hot
+values. The startup and function benches passed at the same point, because
+they start from the supply ramp.
+
+- The loop bench takes every code's operating point from the state at the
+  end of a 10 us supply ramp (``benches/ramp_start.spice``): a transient from
+  zero with ``uic``, then every net's last value as its node guess through
+  ``alterparam`` and ``reset``. The transient's own operating point at zero
+  supply cost 26 s, which ``uic`` saves, and with the default reltol the ramp
+  stopped at 1.4 us on the reference's npn13G2 at -40 C, so it runs with
+  reltol=1e-4. Guesses from code 0 did not converge at code +31, because the
+  decoder's nets flip with the code, and a DC sweep of the sign pin from
+  code +31 to -31 failed at -40 C, so each code has a ramp of its own.
+- ``reset`` drops every option set in the control section, so each deck sets
+  ``gminsteps=0`` again after it.
+- ngspice's transient fallback with a supply ramp (``optran`` with a ramp
+  time) gave NaN at typ with a 100 ns step and took over 10 minutes with
+  10 ns. The fallback is now deselected in the decks that take guesses, so a
+  failed operating point fails the run instead of passing as a transient one.
+- The cmrr and noise benches, whose 40 samples at typ must stay cheap, carry
+  the operating point at 27 C to their temperature by a sweep in 5 C steps
+  and take their guesses from its last point
+  (``benches/temperature_start.spice``), as the bias bench and the trim
+  bench's drift sweep already did. At 27 C nothing changes.
+- The register bench cannot do the same, because its d_cosim device gives no
+  outputs in a DC sweep. Its rows hold at typ alone, and its failure at the
+  crossing is listed.
+
+Trim search on the redrawn core
+-------------------------------
+
+Sample 7 of the sign-off draw failed source stepping at code -3 of its second
+search run, and the bench rejected the point that the transient fallback
+gave (117.4 uV, one step from its neighbour). The part is sound, and the
+draw of the redrawn core differs from the old one's, because every unit
+device takes its own mismatch draw. Starting the run from the node values at
+the end of the part's previous run made Newton fail at every other code and
+took four times as long, and spice3 source stepping in 100 steps converged
+there but failed code +1 of the first run. Gmin stepping ahead of source
+stepping converged the point but costs six times as much on every point, so
+a run with a point that fell back to a transient is repeated once with it.

@@ -101,9 +101,9 @@ multi-finger devices before.
    * - Instance
      - Drawn as
      - Schematic
-   * - xmclampn, xmclampp
-     - 2 units of 2 um / 1 um
-     - w=4u l=1u
+   * - xmclampn1, xmclampn2, xmclampp1, xmclampp2
+     - 1 unit of 2 um / 1 um each
+     - w=2u l=1u each
    * - xmbn, xmbp
      - 2 units of 2 um / 20 um
      - w=4u l=20u
@@ -218,6 +218,83 @@ small GDS with one EXTBlock rectangle for each resistor size, reads it after
 ``gds readonly true``, and places one over every resistor, so the marker
 goes into the GDS as drawn.
 
+Placement measure
+-----------------
+
+The matched groups of the core are measured on the GDS by
+``tools/rules/measure_placement.py``, which ``make rules`` runs after the rule
+script and ``make placement`` runs alone. The script extracts devices and nets
+with KLayout after the kit's LVS derivations (npn13G2 by its emitter window,
+MOS one gate finger at a time, rppd by its body) and names each net by the
+label that the top cell carries on its metal. Every group is found by its
+nets, and its centroid is the area-weighted centroid of its emitters, gates
+or bodies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Judged
+   * - pair
+     - npn13G2 on cn, inn, tail against cp, inp, tail
+     - side n minus side p
+   * - replica
+     - npn13G2 on replica, replica, tail
+     - about the pair's centre
+   * - top
+     - rppd from vdd to tn0 and to tp0, halves included
+     - side n minus side p
+   * - cascodes, bleeds, clamps
+     - MOS by drain, gate and source
+     - side n minus side p
+   * - tail
+     - every finger between tail and vss with its gate on nbias
+     - about the cascodes' centre
+   * - strings
+     - segments between tn_k and tn_k+1, tp_k and tp_k+1
+     - side n minus side p, at most 0.29 um
+   * - order
+     - n0, p0, n1 and on to p30
+     - each segment beside the next
+   * - dummies
+     - every npn13G2 and rppd outside the groups
+     - every terminal on vss
+
+A group drawn symmetric on the 5 nm grid shows no offset, so an offset of one
+grid step (5 nm) in either axis fails, and both sides must hold the same device
+area. The tail halves and the tail replica sink share their nets, and LVS
+merges them, so they are judged as one group about the middle of the cascodes.
+Two segments are beside each other when they face across a gap no wider than
+either body with no other resistor in it.
+
+The strings cannot share a centroid exactly. Segment n_k lies one slot pitch
+(9 um) before p_k along the string, and the columns run down and up in turn,
+so these steps cancel except for the unequal column lengths (8, 8, 8 and 7
+pairs of segments that grow by 0.42 % each), which leave 0.148 um along the
+columns. The bound of 0.29 um is one slot pitch over the 31 pairs, the offset
+that a single pair left uncancelled would give.
+
+The script prints a PASS or FAIL line for every group with its offsets in both
+axes. It exits with 1 on a failure, including a net that carries two labels,
+and with 2 when it cannot measure: a missing or unreadable file, a label that
+is missing or lies off its metal, or a group with no device. On the core every
+group passes with no offset, and the strings at -0.148 um along the columns.
+The planted fault ``tests/faults/column_pattern.patch`` draws the pair in
+columns, one side a column. It passes both DRC runs and LVS, and the measure
+fails it with the two sides' centroids 7.6 um apart.
+
+``make rules`` then runs the kit's antenna deck (``run_drc.py --antenna_only``)
+on one thread through ``tools/rules/run_antenna.py`` in ``build/rules/antenna``,
+and fails on any violation or on a result database that is missing or
+unreadable. The core has no violation of its 31 rules.
+
+The kit's density deck is not run on the core. Its rules bound the coverage of
+the whole chip (Metal1 to Metal5 between 35 and 60 %, GatPoly at least 15 %,
+Activ 35 to 55 %) and of 800 by 800 um windows after fill, and the core is an
+unfilled block smaller than one window, so its density can only be judged in
+the filled chip.
+
 Ports and probed nets
 ---------------------
 
@@ -301,7 +378,8 @@ Building and checking
    * - ``make extract``
      - writes ``build/layout/input_stage.extracted.spice``, the netlist that
        both sign-off configurations simulate (``tools/core_netlist.tcl``:
-       ``selft=0`` on every npn13G2, devices on one net left out)
+       ``selft=0`` on every npn13G2, devices on one net left out, the clamp
+       units named as in the schematic)
    * - ``make rules``
      - LU.b, the wide-metal spacing rules, the placement of the matched
        groups and the kit's antenna deck

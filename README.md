@@ -20,7 +20,7 @@ Intrim is a bipolar-input precision operational amplifier hard macro on IHP SG13
                   └─────────────────┘
 ```
 
-Each collector load is a 20 kOhm top resistor followed by a string of 31 rppd segments, 20 um wide, whose values grow geometrically so that every code step moves the offset by the same amount. The collector current enters its string at one tap through one PMOS switch, and the second stage senses the far end of the string, so the switch resistance never enters the trimmed ratio. The code is sign-magnitude, c = (1 - 2 TS) TM, from -31 to +31. A positive code loads side N (the half whose base is INN) and lowers the offset, taken as V(OUT) - V(INP) in a follower.
+Each collector load is a 20 kOhm top resistor followed by a string of 31 rppd segments, 20 um wide, whose values grow geometrically so that every code step moves the offset by the same amount. The collector current enters its string at one tap through one PMOS switch, and the second stage senses the far end of the string, so the switch resistance never enters the trimmed ratio. The code is sign-magnitude, c = (1 - 2 TS) TM, from -31 to +31. A positive code loads side N (the half whose base is INN) and lowers the offset, taken as a tester takes it: V(OUT) - V(MID) in a follower whose inputs see 1 kOhm each, MID driving INP and OUT driving INN, so the two bias currents cancel.
 
 Each side of the pair is 48 separate npn13G2, so the kit's area mismatch of each device averages out to an untrimmed offset of about 0.5 mV sigma (datasheet). A clamp on each cascode drain, an hv NMOS whose gate is the top tap of the other string, is off in normal operation and holds the drain 1.2 V below VDD once a large differential input steers the whole tail into one side, so the pair stays out of saturation at 85 C and 3.0 V. The input stage is the drawn core (`layout/input_stage.tcl`, described in `doc/layout.rst`), and every sign-off bench simulates its extracted netlist.
 
@@ -87,7 +87,7 @@ The benches run the clock at 10 MHz and change inputs half a period before each 
 
 ## Building and testing
 
-`make` checks that the generated netlists match their generator and runs the function bench at typ. `make test` runs, in order: the generator check, `make model` (OpenVAF), `make logic` (the register for the d_cosim benches, Icarus), the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 and the dummy devices, whose terminals all lie on vss, left out by `tools/core_netlist.tcl`), `make rules`, `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, load-pole row and layout fault) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, the model, the register and its flow, and the circuit, model and logic faults). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
+`make`, the first command on a fresh clone, checks that the generated netlists match their generator, draws and extracts the core, compiles the model and runs the function bench at typ; it ends with the bench's figures (`function typ: error_uv=..., settle_us=..., vce_max_v=...`) and its three rows. `make test` runs, in order: the generator check, `make model` (OpenVAF), `make logic` (the register for the d_cosim benches, Icarus), the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 and the dummy devices, whose terminals all lie on vss, left out by `tools/core_netlist.tcl`), `make rules` (the rule script, the placement measure and the kit's antenna deck), `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, its load-pole row on the core alone and the two layout faults) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, the model, the register and its flow, and the circuit, model and logic faults). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
@@ -109,7 +109,9 @@ The budget is 90 CPU minutes. Runs 1 and 2 spent most of their time in operating
 | M2.f to M5.f | Metal2 to Metal5 | 10.0 um | 10.0 um | 0.60 um |
 | TM2.bR | TopMetal2 outside IND (27/0) | 5.0 um | 50.0 um | 5.00 um |
 
-TM2.bR is a recommended rule in the kit, but the script always judges it. The script prints every rule's worst case with its place, and exits with 1 on a violation and with 2 when a rule cannot be measured (a missing or unreadable file, a layout without Activ or without any metal). On the core, LU.b is met with the farthest N+ area 8.6 um from a tie, and no wide-metal case arises.
+TM2.bR is a recommended rule in the kit, but the script always judges it. The script prints every rule's worst case with its place, and exits with 1 on a violation and with 2 when a rule cannot be measured (a missing or unreadable file, a layout without Activ or without any metal). On the core, LU.b is met with the farthest N+ area 7.0 um from a tie, and no wide-metal case arises.
+
+`make rules` also runs `tools/rules/measure_placement.py`, which finds every matched group of the core on the GDS by its labelled nets and fails where the two sides of a group miss a common centroid by 5 nm or more, where a ring dummy has a terminal off vss, or where the segments of the two strings are not interleaved in tap order (`doc/layout.rst`, section Placement measure), and `tools/rules/run_antenna.py`, which runs the kit's KLayout antenna deck on one thread and fails on any violation. The kit's density deck is not run on the core, whose rules bound the coverage of a filled chip and its 800 by 800 um windows, not of an unfilled block.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice (with its Icarus shim for `d_cosim`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with the flow under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module, ImageMagick for the plots, tclsh with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
@@ -119,7 +121,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `tools/gen_trim.tcl` | generator of the pair, the strings, the switches and the decoder, whose output is committed in `spice/` |
 | `layout/` | the Magic script of the drawn core and its DRC script |
 | `tools/core_netlist.tcl` | writes the simulated netlist of the extracted core: `selft=0` on every npn13G2, devices on one net left out |
-| `tools/rules/` | the own measurement of LU.b and the wide-metal spacing rules |
+| `tools/rules/` | the own measurement of LU.b and the wide-metal spacing rules, the placement measure of the matched groups and the run of the kit's antenna deck |
+| `tools/gen_nodeset.tcl`, `tools/gen_ramp_start.tcl` | the node guesses of the closed-loop decks at the three corners, and the includes that take them again from a supply ramp (`benches/ramp_start.spice`) or from a temperature sweep (`benches/temperature_start.spice`); their output is committed in `benches/` |
 | `model/intrim.va` | the Verilog-A model of the amplifier, compiled by `make model`; `benches/model.tcl` takes its parameters from block simulations and compares it with the transistors, and `make yield` trims 1000 model parts with `tools/yield.tcl` |
 | `rtl/`, `tb/`, `flow/` | the trim register, its Icarus benches and reference model, and its OpenROAD flow setup; `benches/logic.tcl`, `benches/flow.tcl` and `benches/register.sp` run them in the sign-off |
 | `benches/` | sign-off benches; `benches/blocks/` holds block benches, and `tools/spicerun` runs either kind by hand at one corner (`CORE=extracted` for the extracted core) |
