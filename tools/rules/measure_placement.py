@@ -11,6 +11,8 @@ except ImportError as error:
     print(f"placement: error: the klayout module is missing ({error}), run this with $PYTHON_EXE")
     sys.exit(2)
 
+from gds_file import CannotMeasure, read_top
+
 # A group drawn symmetric on the 5 nm grid shows no offset at all, so an offset of one whole grid
 # step fails, as when one side's device is moved by a step.
 GRID = 0.005
@@ -84,10 +86,6 @@ MOMENTS = ["A2", "MX", "MY"]
 
 def counted(number, noun):
     return f"{number} {noun}" + ("s" if noun == "gate finger" and number != 1 else "")
-
-
-class CannotMeasure(Exception):
-    pass
 
 
 def moments(polygon):
@@ -184,28 +182,8 @@ class Npn(db.GenericDeviceExtractor):
 
 class Extraction:
     def __init__(self, path, top_name):
-        if not os.path.exists(path):
-            raise CannotMeasure(f"{path}: no such file")
-        if not os.path.isfile(path):
-            raise CannotMeasure(f"{path}: not a file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(path)
-        except RuntimeError as error:
-            raise CannotMeasure(f"{path}: not a readable GDS file ({str(error).strip()})")
+        self.layout, self.top = read_top(path, top_name)
         self.dbu = self.layout.dbu
-        tops = list(self.layout.top_cells())
-        if not tops:
-            raise CannotMeasure(f"{path}: the file holds no cell")
-        if top_name is None and len(tops) == 1:
-            self.top = tops[0]
-        else:
-            wanted = top_name or os.path.splitext(os.path.basename(path))[0]
-            matches = [cell for cell in tops if cell.name == wanted]
-            if not matches:
-                names = " ".join(sorted(cell.name for cell in tops))
-                raise CannotMeasure(f"{path}: no top cell named {wanted} (top cells: {names})")
-            self.top = matches[0]
 
         # only the top cell's own labels name nets; the generators label their terminals inside
         # their cells (G, D, S), which would merge every gate into one name once flattened

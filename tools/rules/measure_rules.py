@@ -11,6 +11,8 @@ except ImportError as error:
     print(f"rules: error: the klayout module is missing ({error}), run this with $PYTHON_EXE")
     sys.exit(2)
 
+from gds_file import CannotMeasure, read_top
+
 ACTIV = (1, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
@@ -44,38 +46,14 @@ CIRCLE_POINTS = 360
 COARSE_POINTS = 64
 
 
-class CannotMeasure(Exception):
-    pass
-
-
 def layer_name(pair):
     return f"{pair[0]}/{pair[1]}"
 
 
 class Layout:
     def __init__(self, path, top_name):
-        if not os.path.exists(path):
-            raise CannotMeasure(f"{path}: no such file")
-        if not os.path.isfile(path):
-            raise CannotMeasure(f"{path}: not a file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(path)
-        except RuntimeError as error:
-            raise CannotMeasure(f"{path}: not a readable GDS file ({str(error).strip()})")
+        self.layout, self.top = read_top(path, top_name)
         self.dbu = self.layout.dbu
-        tops = list(self.layout.top_cells())
-        if not tops:
-            raise CannotMeasure(f"{path}: the file holds no cell")
-        if top_name is None and len(tops) == 1:
-            self.top = tops[0]
-        else:
-            wanted = top_name or os.path.splitext(os.path.basename(path))[0]
-            matches = [cell for cell in tops if cell.name == wanted]
-            if not matches:
-                names = " ".join(sorted(cell.name for cell in tops))
-                raise CannotMeasure(f"{path}: no top cell named {wanted} (top cells: {names})")
-            self.top = matches[0]
 
     def region(self, pair):
         index = self.layout.find_layer(pair[0], pair[1])
