@@ -14,11 +14,13 @@ xcwire_nbias nbias 0 cparasitic c=60f
 xcwire_pbias pbias vdd cparasitic c=30f
 
 * inputs at vdd/2 through equal source resistance; the servo holds the sense nodes level at dc
-* and is open above a microhertz, as the follower's loop holds them in the amplifier
+* and is open above a microhertz, as the follower's loop holds them in the amplifier. It moves
+* inn by 10 mV at most, because with more the operating point at -40 C settled with the pair off
+* and both strings at vdd, where the sense nodes are level too
 vinp inp_source mid dc 0 ac 1
 rsource_p inp_source inp 1k
 rsource_n servo inn 1k
-eservo servo_drive mid tn31 tp31 1000
+bservo servo_drive mid v = 0.01 * tanh(1e5 * (v(tn31) - v(tp31)))
 lservo servo_drive servo 1e9
 cservo servo mid 1
 
