@@ -85,11 +85,11 @@ spill $ramp_file [list $note \
     ".include [file tail $guess_file]" \
     ".control" "option reltol=1e-4" "tran 100n 30u 0 1u uic" {*}$copy ".endc"]
 
-# the sweep takes 5 C steps, as the trim bench's drift sweep, and ends
-# within 5 C of the deck's temperature
+# the sweep takes steps of 5 C at most, as the trim bench's drift sweep, and
+# ends on the deck's own temperature
 set sweep [lmap line $copy {string cat "  " $line}]
 spill $temperature_file [list $note ".include [file tail $guess_file]" ".control" \
     "let start_temp = 27" "let end_temp = \$temp" \
     "if abs(end_temp - start_temp) > 1" "  option gminsteps=0" \
-    "  if end_temp < start_temp" "    dc temp 27 \$temp -5" "  else" "    dc temp 27 \$temp 5" "  end" \
-    {*}$sweep "end" ".endc"]
+    "  let step_temp = (end_temp - start_temp) / ceil(abs(end_temp - start_temp) / 5)" \
+    "  dc temp 27 \$temp \$&step_temp" {*}$sweep "end" ".endc"]
