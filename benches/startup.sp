@@ -18,8 +18,10 @@ cload out mid 10p
 
 .control
 set noaskquit
-* gear with a tighter reltol keeps the hv models and the npn13G2 from stalling
-option reltol=1e-4
+* gear with a tighter reltol keeps the hv models and the npn13G2 from stalling; with the trtol of 1
+* that the other benches take, the ramp stalled at 1.5 us on the input pair at ss, -40 C and 3.6 V,
+* and the default of 7 is ample for a settling time read to 5 mV
+option reltol=1e-4 trtol=7
 tran 100n 150u 0 1u
 let error = abs(v(out)-v(inp))
 meas tran final_error_v find error at=150u
