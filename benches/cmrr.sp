@@ -3,11 +3,7 @@
 
 vsupply vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-* the common mode moves down with vdown and up with vup, each swept from 0 to -0.1 V: at ff, -40 C and
-* 3.0 V ngspice failed the first point of a sweep that rose from the guesses' common mode, and not of
-* one that fell
-vdown lowered mid 0
-vup lowered common 0
+vcommon common mid 0
 
 * the bench servo drives inn to the common mode plus out - vdd/2, a follower about vdd/2, so out
 * stays within one offset of vdd/2 at every common mode; with a servo gain of 1e4 the operating
@@ -36,17 +32,12 @@ set noaskquit
 * newton from the node guesses first, then source stepping; gmin stepping never converges here
 option gminsteps=0
 option vntol=1e-9
-* the two sweeps run outward from the common mode of the node guesses, which away from 27 C is the
-* only one that converges from them; the offsets stay in vectors, because a string keeps only about
-* six digits. Operating points agree to about 0.1 uV between solver paths, so a smaller move prints
-* the 120 dB that this resolution bounds
-dc vdown 0 -0.1 -0.1
-let offset_down = v(inn) - v(inp)
-set down_plot = $curplot
-dc vup 0 -0.1 -0.1
-let offset_up = v(inn) - v(inp)
-let moved_down = abs({$down_plot}.offset_down[1] - {$down_plot}.offset_down[0])
-let moved_up = abs(offset_up[1] - offset_up[0])
+* one sweep keeps the three offsets in one vector, because a string keeps only about six digits
+* operating points agree to about 0.1 uV between solver paths, so a smaller move prints the 120 dB that this resolution bounds
+dc vcommon -0.1 0.1 0.1
+let offset = v(inn) - v(inp)
+let moved_down = abs(offset[0] - offset[1])
+let moved_up = abs(offset[2] - offset[1])
 let resolution = 1e-7
 let moved = max(moved_up, moved_down)
 let moved = max(moved, resolution)

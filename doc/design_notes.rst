@@ -460,9 +460,25 @@ they start from the supply ramp.
   and take their guesses from its last point
   (``benches/temperature_start.spice``), as the bias bench and the trim
   bench's drift sweep already did. At 27 C nothing changes.
-- The register bench cannot do the same, because its d_cosim device gives no
-  outputs in a DC sweep. Its rows hold at typ alone, and its failure at the
-  crossing is listed.
+- With these guesses the cmrr bench still failed at ff, -40 C and 3.0 V and
+  at ss, -40 C and 3.6 V, with a singular matrix at two nets of the redrawn
+  core: the midpoints of the top resistors, which the redraw split in halves
+  and which the schematic did not have, so no guess reached them and Newton
+  started them at 0 V between two nets near vdd. The schematic now has the
+  halves too, the layout labels their midpoints tn_mid and tp_mid, and the
+  node guesses hold them.
+- The register bench can take neither start, because its d_cosim device
+  gives no outputs once the circuit is reloaded ("mismatched XSPICE/co-simulator
+  output counts: 6/0"). Its rows hold at typ alone, and its failure at ss,
+  -40 C and 3.6 V is listed.
+- The startup bench stalled 1.5 us into the ramp on the input pair at ss,
+  -40 C and 3.6 V on the redrawn core, with the trtol of 1 that every bench
+  takes from the sign-off configuration. It passed there with trtol=7,
+  chgtol=1e-16 or reltol=1e-5, and keeps the default trtol of 7, the cheapest
+  of the three (404 time points against about 1,200).
+- The input stage's own pole bench settled at slow_cold with the pair off and
+  both strings at vdd, where the sense nodes are level as well, because its
+  servo could drive inn anywhere. The servo now moves inn by 10 mV at most.
 
 Trim search on the redrawn core
 -------------------------------

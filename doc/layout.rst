@@ -190,10 +190,10 @@ both sides share their centroid. vdd enters the left half of each side at its
 foot, the halves of a side are joined at the top (side P in Metal2, side N
 over it in Metal3), and tn0 and tp0 leave the right halves at their feet, so
 the current runs up one half and down the other on both sides. A half is
-77.115 um rather than 77.25 um, so that the two halves with their four
-contact ends make the schematic's 20 kOhm at typ. LVS merges them in series
-into one resistor of 154.23 um against the schematic's 154.5 um, well inside
-its 1 %, so the schematic keeps one device.
+77.115 um, so that the two halves with their four contact ends make 20 kOhm
+at typ. The schematic has the same two halves a side (xrtop_n1 and xrtop_n2),
+and their midpoints carry the labels tn_mid and tp_mid, so that the extracted
+core keeps the names and the benches' node guesses reach them.
 
 The 62 segments (20 um wide) are interleaved segment by segment, n0, p0, n1,
 p1 and so on, in four columns of eight pairs (seven in the last) at 21 um

@@ -60,9 +60,8 @@ set matched {mcn mcp mbn mbp mclampn mclampp}
 set centered {{mtail1 mtail2 mtailrep} {mcn mcp}}
 
 # trim strings, segment k of either side is rppd 20 um wide
-# Each top resistor is drawn as two halves in series, 77.115 um each, so that the halves with their
-# four contact ends make the schematic's 20 kOhm. LVS merges them into 154.23 um against the
-# schematic's 154.5 um.
+# Each top resistor is two halves in series, 77.115 um each, as in the schematic, so that the
+# halves with their four contact ends make 20 kOhm; the midpoints are labelled tn_mid and tp_mid.
 set top_resistor_l 77.115
 set top_resistor_w 2
 set segment_w 20
@@ -679,6 +678,8 @@ hwire metal2 $p_left $p_right $rt_top 0.37
 via $n_left $rt_top 2 3
 via $n_right $rt_top 2 3
 hwire metal3 $n_left $n_right $rt_top $track_w
+name_net tn_mid metal3 [expr {($n_left + $p_left) / 2.0}] $rt_top
+name_net tp_mid metal2 [expr {($p_left + $p_right) / 2.0}] $rt_top
 
 # vdd into the left half of each side, the top taps out of the right ones
 set link_y {tp0 0.2 tn0 1.0 vdd 1.8}

@@ -159,7 +159,8 @@ xqrep19 replica replica tail vss npn13G2 Nx=1 selft=0
 
 * trim strings, written by tools/gen_trim.tcl
 * side n, segment k is RT * 0.00417 * (1 + 0.00417)^k
-xrtop_n vdd tn0 vss rppd w=2u l=154.500u b=0 ; 20000.0 ohm
+xrtop_n1 vdd tn_mid vss rppd w=2u l=77.115u b=0 ; 10000.0 ohm
+xrtop_n2 tn_mid tn0 vss rppd w=2u l=77.115u b=0 ; 10000.0 ohm
 xrseg_n0 tn0 tn1 vss rppd w=20u l=6.150u b=0 ; 83.40 ohm
 xrseg_n1 tn1 tn2 vss rppd w=20u l=6.175u b=0 ; 83.75 ohm
 xrseg_n2 tn2 tn3 vss rppd w=20u l=6.205u b=0 ; 84.10 ohm
@@ -192,7 +193,8 @@ xrseg_n28 tn28 tn29 vss rppd w=20u l=6.945u b=0 ; 93.71 ohm
 xrseg_n29 tn29 tn30 vss rppd w=20u l=6.975u b=0 ; 94.10 ohm
 xrseg_n30 tn30 tn31 vss rppd w=20u l=7.005u b=0 ; 94.49 ohm
 * side p, segment k is RT * 0.00417 * (1 + 0.00417)^k
-xrtop_p vdd tp0 vss rppd w=2u l=154.500u b=0 ; 20000.0 ohm
+xrtop_p1 vdd tp_mid vss rppd w=2u l=77.115u b=0 ; 10000.0 ohm
+xrtop_p2 tp_mid tp0 vss rppd w=2u l=77.115u b=0 ; 10000.0 ohm
 xrseg_p0 tp0 tp1 vss rppd w=20u l=6.150u b=0 ; 83.40 ohm
 xrseg_p1 tp1 tp2 vss rppd w=20u l=6.175u b=0 ; 83.75 ohm
 xrseg_p2 tp2 tp3 vss rppd w=20u l=6.205u b=0 ; 84.10 ohm

@@ -64,8 +64,12 @@ proc rppd_length {resistance width} {
 proc string_lines {side} {
     global top_resistance top_width ratio_step segment_width segments
     set lines {}
-    set length [rppd_length $top_resistance $top_width]
-    lappend lines "xrtop_$side vdd t${side}0 vss rppd w=[number $top_width]u l=${length}u b=0 ; [format %.1f $top_resistance] ohm"
+    # two halves in series, as drawn, so that their midpoint is a net of the schematic and of the
+    # extracted core alike and takes a node guess in both
+    set half [expr {$top_resistance / 2.0}]
+    set length [rppd_length $half $top_width]
+    lappend lines "xrtop_${side}1 vdd t${side}_mid vss rppd w=[number $top_width]u l=${length}u b=0 ; [format %.1f $half] ohm" \
+        "xrtop_${side}2 t${side}_mid t${side}0 vss rppd w=[number $top_width]u l=${length}u b=0 ; [format %.1f $half] ohm"
     for {set k 0} {$k < $segments} {incr k} {
         set resistance [expr {$top_resistance * $ratio_step * pow(1.0 + $ratio_step, $k)}]
         set length [rppd_length $resistance $segment_width]
