@@ -32,12 +32,17 @@ set noaskquit
 * newton from the node guesses first, then source stepping; gmin stepping never converges here
 option gminsteps=0
 option vntol=1e-9
-* one sweep keeps the three offsets in one vector, because a string keeps only about six digits
-* operating points agree to about 0.1 uV between solver paths, so a smaller move prints the 120 dB that this resolution bounds
-dc vcommon -0.1 0.1 0.1
-let offset = v(inn) - v(inp)
-let moved_down = abs(offset[0] - offset[1])
-let moved_up = abs(offset[2] - offset[1])
+* each sweep starts at the common mode of the node guesses, where newton converges from them; a sweep
+* from 0.1 V below failed its first point at ff, -40 C and 3.0 V. The offsets stay in vectors, because
+* a string keeps only about six digits. Operating points agree to about 0.1 uV between solver paths,
+* so a smaller move prints the 120 dB that this resolution bounds
+dc vcommon 0 -0.1 -0.1
+let offset_down = v(inn) - v(inp)
+set down_plot = $curplot
+dc vcommon 0 0.1 0.1
+let offset_up = v(inn) - v(inp)
+let moved_down = abs({$down_plot}.offset_down[1] - {$down_plot}.offset_down[0])
+let moved_up = abs(offset_up[1] - offset_up[0])
 let resolution = 1e-7
 let moved = max(moved_up, moved_down)
 let moved = max(moved, resolution)
