@@ -40,8 +40,9 @@ rtm0 bits_drive tm0 1k
 
 .control
 set noaskquit
-* gear with a tighter reltol keeps the hv models and the npn13G2 from stalling
-option reltol=1e-4
+* gear with a tighter reltol keeps the hv models and the npn13G2 from stalling; the default trtol of
+* 7 gives the figures of trtol=1 at every corner, the pin edge at ff, wcs, 85 C and 3.0 V included
+option reltol=1e-4 trtol=7
 tran 100n 150u
 
 * static error at the end of each level, input-referred

@@ -21,9 +21,13 @@ vreturn return 0 dc {vdd/2} pwl 0 0 10u {vdd/2}
 rload out return 10k
 cload out mid 10p
 
-* trim pins through 1 kOhm at the code trimcode of benches/guesses.spice: 0, +31 or -31
-vsign sign 0 dc {trimcode < 0 ? vdd : 0} pwl 0 0 10u {trimcode < 0 ? vdd : 0}
-vmagnitude magnitude 0 dc {trimcode != 0 ? vdd : 0} pwl 0 0 10u {trimcode != 0 ? vdd : 0}
+* trim pins through 1 kOhm, at shares of vdd: a level for the operating point, and in a ramp 0 until
+* the amplifier has started, then a target from 25 us, reached in 1 us
+.param sign_level=0 magnitude_level=0 sign_target=0 magnitude_target=0
+vsign_level sign_level 0 dc {sign_level} pwl 0 0 25u 0 26u {sign_target}
+vmagnitude_level magnitude_level 0 dc {magnitude_level} pwl 0 0 25u 0 26u {magnitude_target}
+bsign sign 0 v = v(vdd) * v(sign_level)
+bmagnitude magnitude 0 v = v(vdd) * v(magnitude_level)
 rts sign ts 1k
 rtm4 magnitude tm4 1k
 rtm3 magnitude tm3 1k
@@ -36,19 +40,20 @@ rtm0 magnitude tm0 1k
 .control
 set noaskquit
 
-* settings 1 to 6: code 0, +31 and -31, each with the load to vdd/2 and then to vss; every code takes
-* its node guesses from a supply ramp of its own, because the decoder's nets flip with the code and a
-* sweep of the sign pin at code 31 passes through states that fail to converge at -40 C
+* settings 1 to 6: code 0, +31 and -31, each with the load to vdd/2 and then to vss. The decoder's
+* nets flip with the code, so codes +31 and -31 take their guesses from a ramp of their own, which
+* starts at code 0 and switches the pins at 25 us, as the function bench does. A ramp at code +31 or
+* -31 from the start stalled early on at fast_hot and at ss, -40 C and 3.6 V, and so did a sweep of
+* the pins or a transient from the operating point at code 0
 foreach setting 1 2 3 4 5 6
   if $setting = 3 | $setting = 5
-    if $setting = 3
-      alterparam trimcode=31
-    else
-      alterparam trimcode=-31
+    alterparam magnitude_target=1
+    if $setting = 5
+      alterparam sign_target=1
     end
     reset
-    option reltol=1e-4
-    tran 100n 30u 0 1u uic
+    option reltol=1e-4 trtol=7
+    tran 100n 45u 0 1u
     let last = length(v(out)) - 1
     let index = 0
     foreach net $guessnets
@@ -56,7 +61,11 @@ foreach setting 1 2 3 4 5 6
       let guess = v($net)[last]
       alterparam guess$&index = $&guess
     end
-    destroy all
+    destroy $curplot
+    alterparam magnitude_level=1
+    if $setting = 5
+      alterparam sign_level=1
+    end
     reset
   end
   if $setting = 2 | $setting = 4 | $setting = 6
@@ -64,7 +73,6 @@ foreach setting 1 2 3 4 5 6
   end
   * newton from the guesses, then source stepping; gmin stepping never converges here
   option gminsteps=0
-  destroy all
 
   * drain clamps at balance, off by design; two units a side
   if $setting = 1
@@ -73,13 +81,14 @@ foreach setting 1 2 3 4 5 6
     let clamp_p = abs(@n.xamp.xcore.xmclampp1.nsg13_hv_nmos[ids] + @n.xamp.xcore.xmclampp2.nsg13_hv_nmos[ids])
     let clamp_na = max(clamp_n, clamp_p) * 1e9
     print clamp_na
-    destroy all
+    destroy $curplot
   end
 
   * voltage injection, then current injection
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 10 1 100meg
+  set voltage_plot = $curplot
   let tv = -v(out)/v(feedback)
   let forward = v(out)/(v(inp) - v(inn))
   let sense_n = v(xamp.tn31)/(v(inp) - v(inn))
@@ -88,7 +97,7 @@ foreach setting 1 2 3 4 5 6
   alter iprobe acmag=1
   ac dec 10 1 100meg
   let ti = i(vprobe)/(1 - i(vprobe))
-  let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   meas ac gain_db find loop_db at=1
@@ -102,7 +111,7 @@ foreach setting 1 2 3 4 5 6
 
   * sign of the low-frequency gain from the differential input to out
   if $setting = 1
-    let forward_real = real(ac1.forward)
+    let forward_real = real({$voltage_plot}.forward)
     meas ac forward_1hz find forward_real at=1
     let gain_sign = forward_1hz/abs(forward_1hz)
     print gain_sign
@@ -110,19 +119,21 @@ foreach setting 1 2 3 4 5 6
 
   * first-stage load pole: -3 dB point of the loaded sense node, tn31 at code +31, tp31 at code -31
   if $setting = 3
-    let sense = mag(ac1.sense_n)
+    let sense = mag({$voltage_plot}.sense_n)
     let sense_corner = sense[0] / sqrt(2)
     meas ac pole_hz when sense = $&sense_corner fall=1
     let pole1_mhz = pole_hz / 1e6
     print pole1_mhz
   end
   if $setting = 5
-    let sense = mag(ac1.sense_p)
+    let sense = mag({$voltage_plot}.sense_p)
     let sense_corner = sense[0] / sqrt(2)
     meas ac pole_hz when sense = $&sense_corner fall=1
     let pole_diode_mhz = pole_hz / 1e6
     print pole_diode_mhz
   end
+  destroy $voltage_plot
+  destroy $curplot
 end
 .endc
 .end

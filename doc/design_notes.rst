@@ -442,13 +442,18 @@ they start from the supply ramp.
 
 - The loop bench takes every code's operating point from the state at the
   end of a 10 us supply ramp (``benches/ramp_start.spice``): a transient from
-  zero with ``uic``, then every net's last value as its node guess through
-  ``alterparam`` and ``reset``. The transient's own operating point at zero
-  supply cost 26 s, which ``uic`` saves, and with the default reltol the ramp
-  stopped at 1.4 us on the reference's npn13G2 at -40 C, so it runs with
-  reltol=1e-4. Guesses from code 0 did not converge at code +31, because the
-  decoder's nets flip with the code, and a DC sweep of the sign pin from
-  code +31 to -31 failed at -40 C, so each code has a ramp of its own.
+  zero, then every net's last value as its node guess through ``alterparam``
+  and ``reset``. With the trtol of 1 that the sign-off configuration gives
+  every bench, ramps stalled a microsecond or two in on the reference's
+  npn13G2 or on the input pair at fast_hot and at the crossing, so the ramp
+  takes the startup bench's reltol=1e-4 and trtol=7. Guesses from code 0 did
+  not converge at code +31, because the decoder's nets flip with the code. A
+  ramp at code +31 or -31 from the start stalled at fast_hot (and with other
+  tolerances at the crossing), a DC sweep of the pins failed its first point
+  at the crossing, and so did a transient from the operating point at code 0.
+  Codes +31 and -31 now take their guesses from a ramp that starts at code 0
+  and moves the pins to the code in 1 us from 25 us, which converged at the
+  four corners and the crossing; with 100 ns edges it stalled at slow_cold.
 - ``reset`` drops every option set in the control section, so each deck sets
   ``gminsteps=0`` again after it.
 - ngspice's transient fallback with a supply ramp (``optran`` with a ramp
@@ -475,7 +480,9 @@ they start from the supply ramp.
   -40 C and 3.6 V on the redrawn core, with the trtol of 1 that every bench
   takes from the sign-off configuration. It passed there with trtol=7,
   chgtol=1e-16 or reltol=1e-5, and keeps the default trtol of 7, the cheapest
-  of the three (404 time points against about 1,200).
+  of the three (404 time points against about 1,200). The function bench
+  takes trtol=7 as well: its figures at the four corners agree with trtol=1
+  to the printed digit (settling within 5 ns) in a quarter fewer time points.
 - The input stage's own pole bench settled at slow_cold with the pair off and
   both strings at vdd, where the sense nodes are level as well, because its
   servo could drive inn anywhere. The servo now moves inn by 10 mV at most.

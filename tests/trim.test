@@ -355,6 +355,30 @@ test read-input-offset {the input offset is read beside the tester's reading} -b
     list [dict get $point vos_uv] [dict get $point input_uv] [dict get $point temp]
 } -result {1404.0 1398.9 27.0}
 
+test part-verify-retry {a verify run with a transient fallback is repeated with gmin stepping, and its points count} -body {
+    set log [fresh_log]
+    set fallback [file join [temporaryDirectory] fallback_verify.log]
+    set handle [open [case part_good_verify.log] r]
+    set text [read $handle]
+    close $handle
+    set handle [open $fallback w]
+    puts -nonewline $handle "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n$text"
+    close $handle
+    set setup [dict create header h.sp netlist n.sp top t.sp vdd 3.3 folder [temporaryDirectory] \
+        part retried trimlog $log whole 0 simulator [list apply {{fallback folder name text} {
+            lappend ::retried_runs $name
+            switch -- $name {
+                verify {return $fallback}
+                verify_gmin {return [case part_good_verify.log]}
+                default {return [case part_good_table.log]}
+            }
+        }} $fallback]]
+    set ::retried_runs {}
+    set figures [intrim::trim::procedure $setup 100.0]
+    file delete $fallback
+    list [lrange $::retried_runs end-1 end] [dict get $figures status] [log_text $log]
+} -result {{verify verify_gmin} pass {part=retried status=pass reason=within-limit code=+10 residual_uv=+70.000 temp=26.995 limit_uv=100}}
+
 # a run retried with gmin stepping
 
 proc fake_run {folder name text} {

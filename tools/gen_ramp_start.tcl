@@ -77,13 +77,14 @@ set copy [list "let last = length(v(out)) - 1" "let index = 0" \
     "foreach net \$guessnets" "  let index = index + 1" "  let guess = v(\$net)\[last\]" \
     "  alterparam guess\$&index = \$&guess" "end" "destroy all" "reset"]
 
-# uic starts the ramp from zero without an operating point, which alone costs
-# more than the ramp; reltol=1e-4 keeps the npn13G2 of the reference from
-# stalling early in the ramp at -40 C, and reset drops it again
+# the ramp takes the startup bench's tolerances: with the trtol of 1 that the
+# sign-off configuration gives every bench, ramps from zero stalled early on
+# the reference's npn13G2 or the input pair at fast_hot and at ss, -40 C and
+# 3.6 V; reset drops the options again
 spill $ramp_file [list $note \
     "* the deck's sources carry a dc value and a pwl ramp from zero, which only the ramp uses" \
     ".include [file tail $guess_file]" \
-    ".control" "option reltol=1e-4" "tran 100n 30u 0 1u uic" {*}$copy ".endc"]
+    ".control" "option reltol=1e-4 trtol=7" "tran 100n 30u 0 1u" {*}$copy ".endc"]
 
 # the sweep takes steps of 5 C at most, as the trim bench's drift sweep, and
 # ends on the deck's own temperature

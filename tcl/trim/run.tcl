@@ -89,9 +89,9 @@ proc ::intrim::trim::table_deck {header netlist top vdd points {aid source}} {
 # one at 35 C, while the sweeps need neither. Every point prints the
 # tester's reading V(OUT) - V(MID), the input offset V(INN) - V(INP) beside
 # it, and the temperature that the circuit itself reports.
-proc ::intrim::trim::verify_deck {header netlist top vdd code loads} {
+proc ::intrim::trim::verify_deck {header netlist top vdd code loads {aid source}} {
     variable sentinel
-    set lines [fixture $header $netlist $top $vdd $code]
+    set lines [fixture $header $netlist $top $vdd $code $aid]
     set echo "echo \"point code=$code temp=\$&temp_now load=LOAD vos_uv=\$&vos_uv input_uv=\$&input_uv\""
     set clear [list "let vos_uv = $sentinel" "let input_uv = $sentinel" "let temp_now = $sentinel"]
     set sweep_print [list "let index = 0" "while index < length(vos_all)" \
@@ -152,24 +152,31 @@ proc ::intrim::trim::run_deck {setup name text} {
     return [{*}$simulator [dict get $setup folder] $name $text]
 }
 
-# Runs the points in one fresh ngspice run and returns the log and the
-# points read back, with every wanted point checked present. Source stepping
-# from a cold start fails now and then on one code of one mismatch sample,
-# where gmin stepping ahead of it converges; gmin stepping costs several times
-# as much on every other point, so a run with a point that fell back to a
-# transient is repeated once with it, in a run of its own name.
-proc ::intrim::trim::measure {setup name points} {
-    dict with setup {}
-    set log [run_deck $setup $name [table_deck $header $netlist $top $vdd $points]]
+# Runs a deck of points and returns its log and the points read back. deck is
+# a command prefix that takes the aid of the operating points last. Source
+# stepping from a cold start fails now and then on one code of one mismatch
+# sample, where gmin stepping ahead of it converges; gmin stepping costs
+# several times as much on every other point, so a run with a point that fell
+# back to a transient is repeated once with it, in a run of its own name.
+proc ::intrim::trim::points_run {setup name deck} {
+    set log [run_deck $setup $name [{*}$deck source]]
     try {
         set found [read_points $log]
     } trap {INTRIM TRIM simulation-failed} {message} {
         if {![string match "*transient fallback*" $message]} {
             return -code error -errorcode {INTRIM TRIM simulation-failed} $message
         }
-        set log [run_deck $setup ${name}_gmin [table_deck $header $netlist $top $vdd $points gmin]]
+        set log [run_deck $setup ${name}_gmin [{*}$deck gmin]]
         set found [read_points $log]
     }
+    return [list $log $found]
+}
+
+# Runs the points in one fresh ngspice run and returns the log and the
+# points read back, with every wanted point checked present.
+proc ::intrim::trim::measure {setup name points} {
+    dict with setup {}
+    lassign [points_run $setup $name [list table_deck $header $netlist $top $vdd $points]] log found
     foreach point $points {
         lassign $point code temp load
         require $log $found $code $temp $load
@@ -303,8 +310,8 @@ proc ::intrim::trim::trim_part {setup} {
         dict set figures table $table
     }
 
-    set verify_log [run_deck $setup verify [verify_deck $header $netlist $top $vdd $best $loads]]
-    set verify_points [read_points $verify_log]
+    lassign [points_run $setup verify [list verify_deck $header $netlist $top $vdd $best $loads]] \
+        verify_log verify_points
     require $verify_log $verify_points $best $temperatures $loads
     set again [worst [select $verify_points $best 27 mid]]
     if {abs($again - [dict get $found $best]) > 1.0} {
