@@ -68,7 +68,7 @@ Operating conditions
    * - load
      - 10 kOhm to VDD/2 or to vss, 10 pF
    * - source resistance
-     - 1 kOhm at each input in every bench
+     - 1 kOhm at each input, 50 Ohm in the noise bench
 
 .. list-table:: Corners
    :header-rows: 1

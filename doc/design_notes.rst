@@ -320,7 +320,7 @@ corner. The startup and supply benches keep their transient, with the
 largest internal step raised to 1 us after the 100 ns edges, which halves
 their time and moves the settling time by under 1 ns.
 
-The verify run of the trim bench sweeps up from 25 C to 85 C in 30 C steps.
+The verify run of the trim bench sweeps up to 85 C in steps of about 30 C.
 Sweeps that started from a fresh point at 35 C to reach -40 C in 25 C steps
 failed the operating point at 35 C in one of three samples, so the sweep
 down keeps its 5 C steps from 25 C.
@@ -456,6 +456,15 @@ they start from the supply ramp.
   four corners and the crossing; with 100 ns edges it stalled at slow_cold.
 - ``reset`` drops every option set in the control section, so each deck sets
   ``gminsteps=0`` again after it.
+- The ramp to code +31 stalled at the pin switch, 25.4 us in, on a time step
+  too small at five of the six crossings of the ranges that are not
+  sign-off corners: ss with wcs passives at 85 C with either supply, ff with
+  bcs passives at 3.0 V at either temperature, and ff with bcs passives at
+  -40 C and 3.6 V. A 10 us pin edge stalled as
+  well, 28.8 us in. A ramp that ends short of its stop time is now run once
+  more with trtol=1 (and reltol=1e-4 given again after ``reset``), which
+  finishes at all five. At the sign-off corners the first ramp finishes, so
+  the repeat never runs there and their figures are unchanged.
 - ngspice's transient fallback with a supply ramp (``optran`` with a ramp
   time) gave NaN at typ with a 100 ns step and took over 10 minutes with
   10 ns. The fallback is now deselected in the decks that take guesses, so a
@@ -474,8 +483,12 @@ they start from the supply ramp.
   node guesses hold them.
 - The register bench can take neither start, because its d_cosim device
   gives no outputs once the circuit is reloaded ("mismatched XSPICE/co-simulator
-  output counts: 6/0"). Its rows hold at typ alone, and its failure at ss,
-  -40 C and 3.6 V is listed.
+  output counts: 6/0"). A third attempt, 50 fixed source steps in place of
+  the adaptive ones
+  (``signoff sim signoff/intrim.toml register --corner slow_cold --at vdd=3.6``
+  with the deck's option line changed by hand), failed as well, with the
+  transient fallback on a time step too small. Its rows hold at typ alone,
+  and its failure at ss, -40 C and 3.6 V is listed.
 - The startup bench stalled 1.5 us into the ramp on the input pair at ss,
   -40 C and 3.6 V on the redrawn core, with the trtol of 1 that every bench
   takes from the sign-off configuration. It passed there with trtol=7,
@@ -498,5 +511,23 @@ device takes its own mismatch draw. Starting the run from the node values at
 the end of the part's previous run made Newton fail at every other code and
 took four times as long, and spice3 source stepping in 100 steps converged
 there but failed code +1 of the first run. Gmin stepping ahead of source
-stepping converged the point but costs six times as much on every point, so
-a run with a point that fell back to a transient is repeated once with it.
+stepping converged the point, but in the next sign-off run the repeated
+verify run of the same sample stopped ngspice during source stepping after
+gmin stepping had failed, and in a later hand run a repeated run spent more
+than 25 minutes in the transient fallback.
+
+- The verify run's sweeps failed their first point at code -2, where a
+  single operating point converged. The first point of a DC sweep gets only
+  itl2 iterations a step (50), and a point at 25 C that source stepping
+  reported as converged read 18.7 uV where a fresh operating point read
+  2.6 uV. With itl2=100 the sweeps converge and agree with fresh operating
+  points to 0.05 uV.
+- A zero optran step deselects the transient fallback, so a point that fails
+  source stepping fails its run in seconds.
+- A run whose points cannot all be read is repeated once with 50 fixed
+  source steps, which converged code -3 in 12 s. A failure of the repeat
+  fails the part.
+- The verify run's 27 C point is now the first point of the upward sweep,
+  27 to 85 C in 29 C steps, so the drift is read at -40, -15, 27, 56 and
+  85 C. This saves one operating point a load, about 3 % of a sample's CPU
+  time, most of which goes into the 34 sweep points.

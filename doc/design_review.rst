@@ -188,6 +188,65 @@ Findings
        time by more than half, the second crossing became the fourth corner
        of ``signoff/intrim.toml``, where every row is judged; the first
        stays a hand run with the figures above.
+
+       With the core redrawn, every deck bench ran once by hand on the
+       extracted core at the six crossings of ss transistors and wcs
+       passives, and of ff transistors and bcs passives, with 3.0 and
+       3.6 V at -40 and 85 C that are not sign-off corners
+       (``CORE=extracted VDD=V TEMP=T tools/spicerun benches/DECK.sp
+       slow_cold``, or ``fast_hot``). Over the six: start-up 10.0 to
+       11.6 us, function error 45 to 203 uV (limit 500 uV), settling 5.2
+       to 9.4 us, largest VCE 0.842 V, least steered VCE 0.399 V, CMRR
+       112.7 to 116.2 dB, noise 6.0 to 8.6 nV/rtHz, supply current 247 to
+       453 uA, bias current 10 to 99 nA. The register bench, which
+       ``tools/spicerun`` cannot run, ran through ``signoff sim
+       signoff/intrim.toml register --corner CORNER --at vdd=V``: a move of
+       4.91 to 5.01 steps, except at ss, -40 C and 3.6 V, where it finds no
+       operating point (``signoff/pending``). The loop bench, over its six
+       settings (codes 0, +31 and -31, each load return):
+
+       .. list-table::
+          :header-rows: 1
+
+          * - Crossing
+            - Gain (dB)
+            - Phase margin (deg)
+            - Unity gain (MHz)
+            - Pole at +31 / -31 (MHz)
+          * - ss, wcs, 3.6 V, -40 C
+            - 102.9 to 106.6
+            - 83.7 to 86.3
+            - 2.66 to 3.10
+            - 3.98 / 3.94
+          * - ss, wcs, 3.0 V, 85 C
+            - 102.4 to 105.2
+            - 84.9 to 87.2
+            - 2.46 to 2.82
+            - 3.87 / 3.83
+          * - ss, wcs, 3.6 V, 85 C
+            - 103.0 to 106.1
+            - 84.2 to 86.5
+            - 2.63 to 3.03
+            - 3.92 / 3.88
+          * - ff, bcs, 3.0 V, -40 C
+            - 103.1 to 106.0
+            - 74.7 to 77.4
+            - 3.44 to 3.88
+            - 4.86 / 4.79
+          * - ff, bcs, 3.0 V, 85 C
+            - 103.2 to 105.7
+            - 75.1 to 77.3
+            - 3.46 to 3.84
+            - 4.78 / 4.71
+          * - ff, bcs, 3.6 V, -40 C
+            - 104.0 to 107.3
+            - 73.9 to 76.6
+            - 3.69 to 4.19
+            - 4.91 / 4.84
+
+       The gain sign is +1 and the clamps carry under 4 pA at all six. At
+       every crossing but the first, the ramp to code +31 or -31 stalled at
+       its pin switch and its repeat with trtol=1 finished (design notes).
    * - F1
      - Once 0.1 V or more of differential input steers the whole tail into
        one half of the pair, its load drop doubles, and at 85 C and 3.0 V
@@ -269,3 +328,116 @@ Checked and not found: leakage of an off clamp (at most 49 fA at ff, wcs,
 every crossing and code, phase reversal when fully steered, a loss of phase
 margin from the clamps and their tap buses, a start-up latch at codes +31
 and -31, and a path for common mode or noise through the clamps.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed design, with the input stage drawn and extracted, was run again
+as a whole and read in three passes (circuits and benches, layout and
+extraction, model, logic and datasheet). It gave G1 to G8. The fixes change
+no circuit. Figures of the trim bench come from ``signoff sim -j 7
+signoff/intrim.toml trim --corner typ --samples 40`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it shows now
+   * - G1
+     - Every offset bench read V(OUT) - V(INP) with 1 kOhm from OUT to INN,
+       which adds the bias current of INN times 1 kOhm (38.5 uV at 27 C).
+       The nominal part read 64.9 uV at code 0 where its input offset is
+       26.4 uV, and the procedure picked code +1, where the input offset is
+       -88.5 uV.
+     - major
+     - The offset is read as a tester reads it, V(OUT) - V(MID), with 1 kOhm
+       at both inputs, in the trim procedure (table, search, verify, drift),
+       the model bench, the logic bench's run on the model and the register
+       bench. The verify run prints V(INN) - V(INP) beside every point.
+     - Row offset_reading bounds the difference of the two readings at
+       12 uV at every corner; over the 40 samples at typ it is at most
+       1.31 uV. The nominal part at typ reads 26.4 uV at code 0 and trims to
+       code 0 (residual 26.4 uV, worse load). The worst sample (4) reads
+       -169.0 uV untrimmed and -63.5 uV at code -1.
+   * - G2
+     - The procedure never compared the residual with a limit, a part whose
+       simulation failed wrote no log line, and the logged temperature was
+       a literal 27.
+     - major
+     - ``intrim::trim::procedure`` takes the limit, and every part gets one
+       log line with pass or fail, the reason, the code, the residual and
+       the temperature that the run reports, also when it stops with an
+       error.
+     - tcltest cases of ``tests/trim.test``: a part beyond the span, a
+       residual over the limit at its best code, a failed simulation and an
+       unreadable log logged as fails with their reasons, a good part
+       logged as a pass. All 41 parts of the run above have a pass line.
+   * - G3
+     - The yield record drew from typed-in spreads, one of which no bench
+       produced, and never drew the step ratio.
+     - moderate
+     - ``tools/yield.tcl`` takes the untrimmed spread from the trim bench's
+       samples of a named run, the later stages' from a seeded mismatch
+       run of the later-stage block deck and the step ratio's from the
+       strings' own mismatch draws.
+     - ``make yield SIGNOFF_RUN=...`` prints each spread with the folder it
+       came from (datasheet, section Offset over a production lot).
+   * - G4
+     - The pending row of the core's load pole blamed the tool, while four
+       cells of its bench were simply not drawn.
+     - major
+     - The block row of ``signoff/input_stage.toml`` simulates the extracted
+       core alone, with the switch bank, the second stage's input and the
+       bias as fixtures whose values name their source. The pole with the
+       real blocks stays a row of ``signoff/intrim.toml``.
+     - ``signoff run signoff/input_stage.toml`` ends SIGNOFF PASS.
+   * - G5
+     - Nothing checked the placement. A pair array in columns passed Magic's
+       DRC and signoff's drc and lvs with the two sides' centroids 7.6 um
+       apart.
+     - moderate
+     - ``tools/rules/measure_placement.py`` finds every matched group by its
+       nets on the GDS, prints its centroid offset in both axes and fails
+       over 5 nm, holds the strings to their stated bound, and checks the
+       ring dummies and the segment order. ``make rules`` runs it.
+     - ``tests/placement.test`` (a matched pair, one shifted by a grid step,
+       a dummy on a live net, two segments swapped) and the fault
+       ``column_pattern`` of ``signoff/input_stage.toml``, caught through
+       the measure.
+   * - G6
+     - The top resistors lay 4.0 um apart, the cascodes 77.5 um and the
+       bleeds 118.2 um, and 39 % of the 52,110 um2 core was an empty corner
+       or a full-width bus channel.
+     - moderate
+     - Each top resistor is two halves in an A-B-B-A row between dummies,
+       and the cascodes, bleeds, tail halves and clamps are interdigitated
+       pairs about the centre of the MOS row. The core is 203.3 by
+       169.4 um (34,452 um2).
+     - The placement measure passes on the core, and signoff prints its
+       area.
+   * - G7
+     - Code -31 was never run in the loop bench, the clamps' current at
+       balance was a hand figure, the antenna deck was not run, a stray
+       ``rtl/trim_reg.sv.orig`` lay in the sources, and the datasheet gave
+       1 kOhm sources for the noise bench.
+     - minor
+     - The loop bench runs codes 0, +31 and -31 and prints the clamps'
+       current at code 0. ``make rules`` runs the kit's antenna deck. The
+       stray file is gone, ``*.orig`` is ignored and every fault patch
+       applies to a copy. The datasheet gives 50 Ohm.
+     - Rows phase_margin and clamp_current at every corner, ``make rules``.
+   * - G8
+     - At ss, wcs, -40 C and 3.6 V the loop bench found no operating point
+       from a cold start, so gain, phase margin and gain sign went
+       unmeasured.
+     - major
+     - The loop's operating points come from the end of a supply-ramp
+       transient, and codes +31 and -31 from a ramp that moves the pins
+       from code 0 at 25 us. A ramp that ends early is run once more with
+       trtol=1.
+     - C4 above: at that point 102.9 to 106.6 dB and 83.7 to 86.3 deg over
+       the six settings, and every deck bench at the six crossings.

@@ -233,7 +233,7 @@ test plot-samples-cold {a verify run that stops short of -40 C is caught} -body 
 test plot-samples-sentinel {a failed point of the verify run is caught} -body {
     set run [run_folder sentinel]
     set folder [file join $run spec trim typ_sample_2]
-    edit [file join $folder verify.log] {temp=55\.002 load=vss} {"point code=-3 temp=55.002 load=vss vos_uv=-9.99e9"}
+    edit [file join $folder verify.log] {temp=56\.002 load=vss} {"point code=-3 temp=56.002 load=vss vos_uv=-9.99e9"}
     datasheet::sample $folder typ-sample2
 } -returnCodes error -match glob -result {*typ_sample_2/verify.log:* still holds the sentinel*}
 
@@ -243,8 +243,8 @@ test plot-samples-worst-reading {of two readings at one temperature the worse is
         set run [run_folder twice]
         set folder [file join $run spec trim typ_sample_2]
         set path [file join $folder verify.log]
-        edit $path {temp=25\.002 load=mid} [list "point code=-3 temp=25.002 load=mid vos_uv=[lindex $pair 0]"]
-        edit $path {temp=25\.002 load=mid vos_uv=25\.6} [list "point code=-3 temp=25.002 load=mid vos_uv=[lindex $pair 1]"]
+        edit $path {temp=25\.002 load=mid} [list "point code=-3 temp=25.002 load=mid vos_uv=[lindex $pair 0]" \
+            "point code=-3 temp=25.002 load=mid vos_uv=[lindex $pair 1]"]
         set curve [dict get [datasheet::sample $folder typ-sample2] curves mid]
         lappend result [dict get $curve 25]
     }

@@ -176,19 +176,19 @@ test deck-load {an unknown load is rejected} -body {
     intrim::trim::table_deck h.sp n.sp t.sp 3.3 {{0 27 vdd}}
 } -returnCodes error -result {load vdd is neither mid nor vss}
 
-test deck-verify {the verify run measures 27 C and sweeps from 25 C both ways for each load at its code} -body {
+test deck-verify {the verify run sweeps up from 27 C and down from 25 C for each load at its code} -body {
     set lines [split [intrim::trim::verify_deck h.sp n.sp t.sp 3.0 -17 {mid vss}] \n]
     set at [lsearch $lines "*let vos_uv = vos_all*"]
     list [lsearch -all -inline -regexp $lines {^(op|dc temp .*)$}] [lsearch -all -inline -glob $lines "alter vret *"] \
         [lsearch -inline -glob $lines "vts *"] [lsearch -inline -glob $lines "vtm0 *"] \
         [lrange $lines [expr {$at - 3}] [expr {$at - 1}]]
-} -result {{op {dc temp 25 -40 -5} {dc temp 25 85 30} op {dc temp 25 -40 -5} {dc temp 25 85 30}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {{  let vos_uv = -9.99e9} {  let input_uv = -9.99e9} {  let temp_now = -9.99e9}}}
+} -result {{{dc temp 27 85 29} {dc temp 25 -40 -5} {dc temp 27 85 29} {dc temp 25 -40 -5}} {{alter vret dc=1.5} {alter vret dc=0}} {vts ts_drive 0 3.0} {vtm0 tm0_drive 0 3.0} {{  let vos_uv = -9.99e9} {  let input_uv = -9.99e9} {  let temp_now = -9.99e9}}}
 
 test deck-verify-both {every verify point prints the tester's reading beside the input offset} -body {
     set lines [split [intrim::trim::verify_deck h.sp n.sp t.sp 3.3 2 {mid}] \n]
-    list [lsearch -all -inline -glob $lines "let *_all = *"] [lsearch -all -inline -regexp $lines {^let (vos|input)_uv = \(}] \
+    list [lsearch -all -inline -glob $lines "let *_all = *"] [lsearch -all -inline -regexp $lines {^\s*let (vos|input)_uv = }] \
         [lsort -unique [lmap line [lsearch -all -inline -glob $lines "*echo *"] {string trim $line}]]
-} -result {{{let vos_all = (v(out) - v(mid)) * 1e6} {let input_all = (v(inn) - v(inp)) * 1e6} {let temps_all = v(temperature)} {let vos_all = (v(out) - v(mid)) * 1e6} {let input_all = (v(inn) - v(inp)) * 1e6} {let temps_all = v(temperature)}} {{let vos_uv = (v(out) - v(mid)) * 1e6} {let input_uv = (v(inn) - v(inp)) * 1e6}} {{echo "point code=2 temp=$&temp_now load=mid vos_uv=$&vos_uv input_uv=$&input_uv"}}}
+} -result {{{let vos_all = (v(out) - v(mid)) * 1e6} {let input_all = (v(inn) - v(inp)) * 1e6} {let temps_all = v(temperature)} {let vos_all = (v(out) - v(mid)) * 1e6} {let input_all = (v(inn) - v(inp)) * 1e6} {let temps_all = v(temperature)}} {{  let vos_uv = -9.99e9} {  let input_uv = -9.99e9} {  let vos_uv = vos_all[index]} {  let input_uv = input_all[index]} {  let vos_uv = -9.99e9} {  let input_uv = -9.99e9} {  let vos_uv = vos_all[index]} {  let input_uv = input_all[index]}} {{echo "point code=2 temp=$&temp_now load=mid vos_uv=$&vos_uv input_uv=$&input_uv"}}}
 
 # code search on synthetic tables
 
@@ -249,8 +249,9 @@ test search-zero {a part already within half a step stays at code 0} -body {
 
 # A simulator that answers every table deck with one log and the verify
 # deck with another, both from tests/cases.
+# the repeat of a run gets the same log as the run
 proc canned {table verify folder name text} {
-    return [case [expr {$name eq "verify" ? $verify : $table}]]
+    return [case [expr {[string match verify* $name] ? $verify : $table}]]
 }
 
 proc trim_part {log part table verify} {
@@ -355,7 +356,7 @@ test read-input-offset {the input offset is read beside the tester's reading} -b
     list [dict get $point vos_uv] [dict get $point input_uv] [dict get $point temp]
 } -result {1404.0 1398.9 27.0}
 
-test part-verify-retry {a verify run with a transient fallback is repeated with gmin stepping, and its points count} -body {
+test part-verify-retry {a verify run with a transient fallback is repeated with fixed source steps, and its points count} -body {
     set log [fresh_log]
     set fallback [file join [temporaryDirectory] fallback_verify.log]
     set handle [open [case part_good_verify.log] r]
@@ -369,7 +370,7 @@ test part-verify-retry {a verify run with a transient fallback is repeated with 
             lappend ::retried_runs $name
             switch -- $name {
                 verify {return $fallback}
-                verify_gmin {return [case part_good_verify.log]}
+                verify_steps {return [case part_good_verify.log]}
                 default {return [case part_good_table.log]}
             }
         }} $fallback]]
@@ -377,15 +378,15 @@ test part-verify-retry {a verify run with a transient fallback is repeated with 
     set figures [intrim::trim::procedure $setup 100.0]
     file delete $fallback
     list [lrange $::retried_runs end-1 end] [dict get $figures status] [log_text $log]
-} -result {{verify verify_gmin} pass {part=retried status=pass reason=within-limit code=+10 residual_uv=+70.000 temp=26.995 limit_uv=100}}
+} -result {{verify verify_steps} pass {part=retried status=pass reason=within-limit code=+10 residual_uv=+70.000 temp=26.995 limit_uv=100}}
 
-# a run retried with gmin stepping
+# a run retried with fixed source steps
 
 proc fake_run {folder name text} {
     set ::decks($name) $text
     set path [file join [temporaryDirectory] $name.log]
     set handle [open $path w]
-    if {$name eq "points" || ($name eq "points_gmin" && $::retry_fails)} {
+    if {$name eq "points" || ($name eq "points_steps" && $::retry_fails)} {
         puts $handle "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started"
     }
     puts $handle "point code=-3 temp=27 load=mid vos_uv=117.37\npoint code=-2 temp=27 load=mid vos_uv=2.644"
@@ -398,22 +399,44 @@ proc retry_setup {} {
         folder [temporaryDirectory] simulator fake_run]
 }
 
-test retry-gmin {a run with a transient fallback is repeated once with gmin stepping, whose points count} -body {
+test retry-steps {a run with a transient fallback is repeated once with 50 fixed source steps, whose points count} -body {
     set ::retry_fails 0
     array unset ::decks
     lassign [intrim::trim::measure [retry_setup] points {{-3 27 mid} {-2 27 mid}}] log points
     list [file tail $log] [lmap point $points {dict get $point vos_uv}] \
-        [string match "*option gminsteps=0 noopiter*" $::decks(points)] \
-        [string match "*option gminsteps=0*" $::decks(points_gmin)] [string match "*option noopiter*" $::decks(points_gmin)]
-} -result {points_gmin.log {117.37 2.644} 1 0 1}
+        [string match "*option gminsteps=0 noopiter itl2=100*" $::decks(points)] \
+        [string match "*option gminsteps=0 srcsteps=50 noopiter itl2=100*" $::decks(points_steps)]
+} -result {points_steps.log {117.37 2.644} 1 1}
 
-test retry-gmin-fails {a retry that falls back to a transient too fails the part as a simulation that failed} -body {
+test retry-steps-fails {a retry that falls back to a transient too fails the part as a simulation that failed} -body {
     set ::retry_fails 1
     catch {intrim::trim::measure [retry_setup] points {{-3 27 mid} {-2 27 mid}}} message options
-    list [lindex [dict get $options -errorcode] 2] [string match "*points_gmin.log*transient fallback*" $message]
+    list [lindex [dict get $options -errorcode] 2] [string match "*points_steps.log*transient fallback*" $message]
 } -result {simulation-failed 1}
 
-test retry-other-error {an ngspice error is not retried} -body {
+test retry-missing-point {a run that misses a wanted point without a warning is repeated with fixed source steps} -body {
+    set setup [dict create header h.spice netlist n.spice top t.sp vdd 3.3 folder [temporaryDirectory] \
+        simulator {apply {{folder name text} {
+            set path [file join $folder $name.log]
+            set handle [open $path w]
+            puts $handle "point code=-3 temp=27 load=mid vos_uv=117.37"
+            if {$name eq "short_steps"} {
+                puts $handle "point code=-2 temp=27 load=mid vos_uv=2.644"
+            }
+            close $handle
+            return $path
+        }}}]
+    lassign [intrim::trim::measure $setup short {{-3 27 mid} {-2 27 mid}}] log points
+    list [file tail $log] [llength $points]
+} -result {short_steps.log 2}
+
+test deck-no-fallback {every deck deselects the transient fallback ahead of its options} -body {
+    set lines [split [intrim::trim::table_deck h.sp n.sp t.sp 3.3 {{0 27 mid}}] \n]
+    set at [lsearch $lines "optran *"]
+    list [lindex $lines $at] [expr {$at < [lsearch $lines "option *"]}]
+} -result {{optran 1 1 1 0 1u 0} 1}
+
+test retry-other-error {an ngspice error is retried once, and the repeat's error stands} -body {
     set handle [open [file join [temporaryDirectory] broken.log] w]
     puts $handle "Error: no such vector"
     close $handle
@@ -424,7 +447,7 @@ test retry-other-error {an ngspice error is not retried} -body {
 } -match glob -result {*broken.log:1: ngspice error: Error: no such vector}
 
 file delete [file join [temporaryDirectory] parts.log]
-foreach name {points.log points_gmin.log broken.log} {
+foreach name {points.log points_steps.log broken.log short.log short_steps.log} {
     file delete [file join [temporaryDirectory] $name]
 }
 cleanupTests

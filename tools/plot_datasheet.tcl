@@ -11,7 +11,7 @@ package require intrim::trim
 namespace eval ::datasheet {
     variable corner typ
     variable loads {mid vss}
-    variable temperatures {27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 55 85}
+    variable temperatures {27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 56 85}
     variable settings {
         1 "code 0, load to vdd/2"
         2 "code 0, load to vss"

@@ -26,9 +26,11 @@ proc ::intrim::trim::pin_levels {code vdd} {
 # 10 kOhm returned to VDD/2 or to VSS by the source vret, and 10 pF. The trim
 # pins come through 1 kOhm from the tester's drivers. The closed loop needs
 # source stepping from a cold start, so the plain first iteration and gmin
-# stepping are left out; a point that needs the transient fallback is
-# rejected by read_points. A run retried after such a point lets gmin stepping
-# go before source stepping (aid gmin).
+# stepping are left out. A zero optran step deselects ngspice's transient
+# fallback, which took up to half an hour on a point and whose result is not
+# a converged operating point, so a point that fails source stepping fails
+# its run at once. A retried run steps the sources in 50 fixed steps in
+# place of ngspice's adaptive steps (aid steps).
 proc ::intrim::trim::fixture {header netlist top vdd code {aid source}} {
     variable source_ohms
     variable load_ohms
@@ -45,10 +47,16 @@ proc ::intrim::trim::fixture {header netlist top vdd code {aid source}} {
     foreach pin $pins level [pin_levels $code $vdd] {
         lappend lines "v$pin ${pin}_drive 0 $level" "r$pin ${pin}_drive $pin $pin_ohms"
     }
-    if {$aid eq "gmin"} {
-        lappend lines ".control" "set noaskquit" "option noopiter"
+    if {$aid ni {source steps}} {
+        error "aid $aid is neither source nor steps"
+    }
+    # a sweep's first point gets only itl2 iterations a step, and 50 left it short of the
+    # operating point that a single op reaches in one mismatch sample
+    lappend lines ".control" "set noaskquit" "optran 1 1 1 0 1u 0"
+    if {$aid eq "steps"} {
+        lappend lines "option gminsteps=0 srcsteps=50 noopiter itl2=100"
     } else {
-        lappend lines ".control" "set noaskquit" "option gminsteps=0 noopiter"
+        lappend lines "option gminsteps=0 noopiter itl2=100"
     }
     return $lines
 }
@@ -82,13 +90,15 @@ proc ::intrim::trim::table_deck {header netlist top vdd points {aid source}} {
     return [join $lines \n]\n
 }
 
-# The verify and drift run at one code: for each load, a fresh operating
-# point at 27 C, then two sweeps from a fresh point at 25 C, down to -40 C in
-# 5 C steps and up to 85 C in 30 C steps, which pass through every drift
+# The verify and drift run at one code: for each load, a sweep from a fresh
+# operating point at 27 C up to 85 C in 29 C steps, then a sweep from a fresh
+# point at 25 C down to -40 C in 5 C steps, which pass through every drift
 # temperature. A cold operating point from scratch fails at -40 C, and so can
-# one at 35 C, while the sweeps need neither. Every point prints the
-# tester's reading V(OUT) - V(MID), the input offset V(INN) - V(INP) beside
-# it, and the temperature that the circuit itself reports.
+# one at 35 C, while the sweeps need neither. The first point of the upward
+# sweep is the fresh point at 27 C that the search is compared with. Every
+# point prints the tester's reading V(OUT) - V(MID), the input offset
+# V(INN) - V(INP) beside it, and the temperature that the circuit itself
+# reports.
 proc ::intrim::trim::verify_deck {header netlist top vdd code loads {aid source}} {
     variable sentinel
     set lines [fixture $header $netlist $top $vdd $code $aid]
@@ -99,11 +109,8 @@ proc ::intrim::trim::verify_deck {header netlist top vdd code loads {aid source}
         "  let vos_uv = vos_all\[index\]" "  let input_uv = input_all\[index\]" \
         "  let temp_now = temps_all\[index\]" "  $echo" "  let index = index + 1" "end"]
     foreach load $loads {
-        lappend lines "alter vret dc=[return_volts $load $vdd]" \
-            "destroy all" {*}$clear "option temp=27" "op" \
-            "let vos_uv = (v(out) - v(mid)) * 1e6" "let input_uv = (v(inn) - v(inp)) * 1e6" \
-            "let temp_now = v(temperature)" [string map [list LOAD $load] $echo]
-        foreach sweep {"dc temp 25 -40 -5" "dc temp 25 85 30"} {
+        lappend lines "alter vret dc=[return_volts $load $vdd]"
+        foreach sweep {"dc temp 27 85 29" "dc temp 25 -40 -5"} {
             lappend lines "destroy all" $sweep \
                 "let vos_all = (v(out) - v(mid)) * 1e6" "let input_all = (v(inn) - v(inp)) * 1e6" \
                 "let temps_all = v(temperature)"
@@ -152,36 +159,40 @@ proc ::intrim::trim::run_deck {setup name text} {
     return [{*}$simulator [dict get $setup folder] $name $text]
 }
 
-# Runs a deck of points and returns its log and the points read back. deck is
-# a command prefix that takes the aid of the operating points last. Source
-# stepping from a cold start fails now and then on one code of one mismatch
-# sample, where gmin stepping ahead of it converges; gmin stepping costs
-# several times as much on every other point, so a run with a point that fell
-# back to a transient is repeated once with it, in a run of its own name.
-proc ::intrim::trim::points_run {setup name deck} {
-    set log [run_deck $setup $name [{*}$deck source]]
+# Runs a deck of points and returns its log and the points read back, with
+# every wanted point checked present. deck is a command prefix that takes the
+# aid of the operating points last, and wanted a list of codes, temperatures
+# and loads, three lists at a time. Adaptive source stepping from a cold
+# start fails now and then on one code of one mismatch sample, where 50 fixed
+# steps converge; the fixed steps cost about half as much again on every
+# other point, so a run whose points cannot all be read is repeated once with
+# them, in a run of its own name, and the repeat's failure stands.
+proc ::intrim::trim::points_run {setup name deck wanted} {
     try {
-        set found [read_points $log]
-    } trap {INTRIM TRIM simulation-failed} {message} {
-        if {![string match "*transient fallback*" $message]} {
-            return -code error -errorcode {INTRIM TRIM simulation-failed} $message
-        }
-        set log [run_deck $setup ${name}_gmin [{*}$deck gmin]]
-        set found [read_points $log]
+        return [wanted_points [run_deck $setup $name [{*}$deck source]] $wanted]
+    } trap {INTRIM TRIM simulation-failed} {} - trap {INTRIM TRIM log-unreadable} {} {
+    }
+    return [wanted_points [run_deck $setup ${name}_steps [{*}$deck steps]] $wanted]
+}
+
+proc ::intrim::trim::wanted_points {log wanted} {
+    set found [read_points $log]
+    foreach {codes temperatures loads} $wanted {
+        require $log $found $codes $temperatures $loads
     }
     return [list $log $found]
 }
 
 # Runs the points in one fresh ngspice run and returns the log and the
-# points read back, with every wanted point checked present.
+# points read back.
 proc ::intrim::trim::measure {setup name points} {
     dict with setup {}
-    lassign [points_run $setup $name [list table_deck $header $netlist $top $vdd $points]] log found
+    set wanted {}
     foreach point $points {
         lassign $point code temp load
-        require $log $found $code $temp $load
+        lappend wanted [list $code] [list $temp] [list $load]
     }
-    return [list $log $found]
+    return [points_run $setup $name [list table_deck $header $netlist $top $vdd $points] $wanted]
 }
 
 # code search
@@ -310,9 +321,8 @@ proc ::intrim::trim::trim_part {setup} {
         dict set figures table $table
     }
 
-    lassign [points_run $setup verify [list verify_deck $header $netlist $top $vdd $best $loads]] \
-        verify_log verify_points
-    require $verify_log $verify_points $best $temperatures $loads
+    lassign [points_run $setup verify [list verify_deck $header $netlist $top $vdd $best $loads] \
+        [list [list $best] $temperatures $loads]] verify_log verify_points
     set again [worst [select $verify_points $best 27 mid]]
     if {abs($again - [dict get $found $best]) > 1.0} {
         stop unrepeatable [format "%s: the fresh run at code %+d reads %.3f uV where the search read %.3f uV" \

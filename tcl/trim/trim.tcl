@@ -7,7 +7,7 @@ namespace eval ::intrim::trim {
     for {set code -31} {$code <= 31} {incr code} {
         lappend codes $code
     }
-    variable temperatures {27 -40 -15 55 85}
+    variable temperatures {27 -40 -15 56 85}
     variable loads {mid vss}
     variable drift_span_c 125.0
 }

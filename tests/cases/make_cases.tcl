@@ -70,7 +70,7 @@ foreach {name order} {table_repeated_a.log {0 1} table_repeated_b.log {1 0}} {
 # Verify and drift runs at code 11.
 proc verify_lines {values_mid values_vss {skip {}}} {
     set lines {}
-    foreach temp {27 -40 -15 55 85} mid $values_mid vss $values_vss {
+    foreach temp {27 -40 -15 56 85} mid $values_mid vss $values_vss {
         if {$temp in $skip} {
             continue
         }
@@ -97,15 +97,14 @@ close $handle
 
 # Parts for the production procedure: a table log that answers every search
 # run, and a verify log at the best code. The verify run prints, for each
-# load, its 27 C point and then both sweeps from 25 C, with a PTAT offset and
+# load, the sweep up from its 27 C point and then the sweep down from 25 C, with a PTAT offset and
 # the input offset ios_uv below it.
 proc part_verify_lines {code temp27 mid vss ios_mid ios_vss} {
     set lines {}
-    set temperatures [list $temp27]
+    set temperatures [list $temp27 56 85]
     for {set temp 25} {$temp >= -40} {incr temp -5} {
         lappend temperatures $temp
     }
-    lappend temperatures 25 55 85
     foreach load {mid vss} value [list $mid $vss] ios [list $ios_mid $ios_vss] {
         foreach temp $temperatures {
             set scaled [expr {$value * ($temp + 273.15) / ($temp27 + 273.15)}]

@@ -73,11 +73,8 @@ proc ::plot_run::sample {folder index core} {
 
     set text "\nCircuit: * intrim offset in unity gain\n\n"
     foreach load {mid vss} {
-        set temps 27
+        set temps {27 56 85}
         for {set temp 25} {$temp >= -40} {incr temp -5} {
-            lappend temps $temp
-        }
-        for {set temp 25} {$temp <= 85} {incr temp 30} {
             lappend temps $temp
         }
         append text "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"

@@ -26,9 +26,9 @@ Each side of the pair is 48 separate npn13G2, so the kit's area mismatch of each
 
 ## Results
 
-Every row of the specification is met on the extracted core, and `doc/datasheet.rst` gives the figures with the run that made each one: offset before and after trim, drift, trim span and step, loop gain and margin, start-up, CMRR, noise, supply and bias current, the whole circuit at work in a gain-of-10 stage, the model's agreement, and the trim register with its flow. The sign-off run of `make test` ends SIGNOFF PASS for `signoff/intrim.toml`. It ends SIGNOFF OPEN for `signoff/input_stage.toml`, whose one row, the load pole of the core, signoff cannot judge while the blocks around the core are schematics; the same figure on the extracted core passes at every corner, and `signoff/pending` lists the row with its reason.
+Every row of the specification is met on the extracted core, and `doc/datasheet.rst` gives the figures with the run that made each one: offset before and after trim, drift, trim span and step, loop gain and margin, start-up, CMRR, noise, supply and bias current, the whole circuit at work in a gain-of-10 stage, the model's agreement, and the trim register with its flow. Every offset is read as a tester reads it, V(OUT) - V(MID) with 1 kOhm at both inputs, and the trim procedure prints the input offset V(INN) - V(INP) beside it. The nominal part at typ reads 26.4 uV at code 0 and trims to code 0. The sign-off run of `make test` ends SIGNOFF PASS for `signoff/input_stage.toml` and for `signoff/intrim.toml`; `signoff/pending` lists the blocks not drawn yet and the register bench's failure at one crossing of the ranges, which is not a sign-off corner.
 
-The first-stage load pole at code +31, from `signoff run signoff/input_stage.toml` (extracted core, the other blocks as schematics), is 3.50 MHz at slow_cold to 4.29 MHz at fast_hot against the own row's 3 MHz. The core is 245.8 by 212.0 um, with zero DRC errors in Magic and in the kit's KLayout deck and an LVS match of 190 devices and 72 ports.
+The first-stage load pole at code +31, from `signoff run signoff/input_stage.toml` (the extracted core alone, with the switch bank, the second stage's input and the bias as fixtures), is 4.10 MHz at slow_cold, 4.65 MHz at typ and 5.33 MHz at fast_hot against the own row's 3 MHz. The core is 203.3 by 169.4 um (34,452 um2), with zero DRC errors in Magic and in the kit's KLayout deck, an LVS match of 190 devices and 72 ports, LU.b met with 7.0 um to the farthest tie, and every matched group on a common centroid within 5 nm (`make placement`).
 
 ## Waveforms and layout
 
