@@ -11,7 +11,7 @@ sign-magnitude on six pins, from -31 to +31, held by the host-side register
 ``trim_reg``.
 
 Unless a row says otherwise, every figure comes from ``signoff run
-signoff/intrim.toml`` in ``make test`` on a clean clone of version 66ebeb4.
+signoff/intrim.toml`` in ``make test`` on a clean clone of version 213356e.
 That run simulates the drawn and extracted input stage with the other four
 blocks as schematics (written "extracted" below). No figure of the schematic
 core is given, because the extracted core replaces it in every bench. Offset, drift and CMRR are
@@ -100,7 +100,10 @@ Operating conditions
      - 85 C
 
 The other crossing, ss transistors with bcs passives at -40 C and 3.0 V, is
-a hand run (C4 of ``doc/design_review.rst``).
+a hand run, and so are ss transistors with wcs passives and ff transistors
+with bcs passives at both supply ends and both temperature ends (C4 of
+``doc/design_review.rst``). Every deck bench passes at each of them except the
+register bench at ss, -40 C and 3.6 V, which finds no operating point.
 
 Electrical characteristics
 --------------------------
@@ -118,70 +121,70 @@ Electrical characteristics
      - Source
    * - Offset before trim
      - code 0, 27 C, typ, 40 samples
-     - -941 uV
-     - sigma 458 uV
-     - 934 uV
+     - -602 uV
+     - sigma 402 uV
+     - 991 uV
      - sigma at most 750 uV
      - extracted, trim bench
    * - Offset after trim
      - 27 C, typ, 40 samples, worse load
-     - -60.3 uV
+     - -63.5 uV
      -
-     - 57.4 uV
+     - 54.4 uV
      - -100 to 100 uV
      - extracted, trim bench
    * - Drift after trim
      - -40 to 85 C, typ, 40 samples
-     - 0.025 uV/C
+     - 0.005 uV/C
      -
-     - 0.506 uV/C
+     - 0.404 uV/C
      - at most 3 uV/C (1 stretch)
      - extracted, trim bench
    * - Trim span, smaller direction
      - 27 C
-     - 3.551 mV
-     - 3.562 mV
-     - 3.574 mV
+     - 3.546 mV
+     - 3.557 mV
+     - 3.568 mV
      - at least 3.5 mV
      - extracted, trim bench
    * - Largest trim step
      - 27 C
-     - 114.8 uV
-     - 115.1 uV
-     - 115.5 uV
+     - 114.6 uV
+     - 115.0 uV
+     - 115.3 uV
      - at most 120 uV
      - extracted, trim bench
    * - Open-loop DC gain
-     - 10 kOhm and 10 pF, codes 0 and +31, both load returns
-     - 102.0 dB
-     - 103.5 dB
+     - 10 kOhm and 10 pF, codes 0, +31 and -31, both load returns
+     - 101.9 dB
+     - 103.4 dB
      - 106.6 dB
      - at least 80 dB
      - extracted, loop bench
    * - Phase margin
      - unity gain, same settings
-     - 70.1 deg
-     - 75.4 deg
-     - 84.0 deg
+     - 74.6 deg
+     - 80.1 deg
+     - 87.4 deg
      - at least 55 deg
      - extracted, loop bench
    * - Unity-gain frequency
      - same settings
-     - 2.30 MHz
-     - 2.85 MHz
-     - 3.84 MHz
+     - 2.45 MHz
+     - 3.04 MHz
+     - 4.09 MHz
      -
      - extracted, loop bench
    * - Start-up
      - 10 us supply ramp, follower settled to 5 mV
      - 10.0 us
-     - 10.4 us
+     - 10.3 us
      - 12.2 us
      - at most 100 us
      - extracted, startup bench
    * - DC CMRR
      - common mode 0.1 V each way, typ, 40 samples
-     - 103.3 dB
+     - 104.3 dB
      -
      - 120 dB (resolution)
      - at least 85 dB
@@ -209,32 +212,53 @@ Electrical characteristics
      - extracted, bias bench
    * - Static error, gain of 10
      - input staircase, code 0
-     - 80.1 uV
+     - 80.2 uV
      - 90.4 uV
      - 94.7 uV
      - at most 500 uV
      - extracted, function bench
    * - Settling to 0.1 %
      - gain of 10, 150 mV input step
-     - 5.02 us
-     - 6.85 us
-     - 9.83 us
+     - 5.01 us
+     - 6.84 us
+     - 9.82 us
      - at most 10 us at typ
      - extracted, function bench
    * - Largest VCE of any npn13G2
      - whole function run, ramp included
      - 0.678 V
-     - 0.761 V
-     - 0.830 V
+     - 0.762 V
+     - 0.834 V
      - at most 1.2 V
      - extracted, function bench
    * - Least VCE of the pair, fully steered
      - 0.1 and 0.5 V each way, 3.0 V, -40 and 85 C
-     - 0.394 V
-     - 0.415 V
+     - 0.399 V
+     - 0.418 V
      -
      - at least 0.3 V (own row)
      - extracted, steer bench
+   * - Tester's reading less the input offset
+     - verify run at 27 C, worse load, nominal part at each corner
+     - 0.019 uV
+     - 0.036 uV
+     - 0.058 uV
+     - at most 12 uV (own row)
+     - extracted, trim bench
+   * - Drain clamp current at balance
+     - code 0, load to VDD/2
+     -
+     -
+     - 24 fA
+     - at most 2.5 nA (own row)
+     - extracted, loop bench
+   * - First-stage load pole
+     - code +31, whole amplifier
+     - 3.87 MHz
+     - 4.38 MHz
+     - 4.84 MHz
+     - at least 3 MHz (own row)
+     - extracted, loop bench
    * - Offset move through ``trim_reg``, code 0 to +5
      - typ, 27 C
      -
@@ -252,13 +276,13 @@ Electrical characteristics
    * - Model against transistors
      - offset at every code, typ, 27 C
      -
-     - 0.74 uV
+     - 0.91 uV
      -
      - at most 30 uV
      - model and extracted, model bench
 
-The typical unity-gain frequency is the least of the four loop settings at
-typ; the greatest there is 3.23 MHz. Every row of the specification is met,
+The typical gain, margin and unity-gain frequency are the least of the six
+loop settings at typ; the greatest unity-gain frequency there is 3.46 MHz. Every row of the specification is met,
 and no row is unmet.
 
 Trim transfer and offset
@@ -269,7 +293,8 @@ Trim transfer and offset
 Offset of the nominal part at typ against trim code, the step between
 neighbouring codes, and the model less the transistors, from the trim and
 model benches at typ (extracted core and model). A positive code lowers the
-offset, taken as V(OUT) - V(INP) in a follower.
+offset, read as a tester reads it, V(OUT) - V(MID) in a follower with
+1 kOhm at each input.
 
 .. image:: plots/offset_trim_typ.png
 
@@ -280,18 +305,35 @@ after trim (worse of the two load returns), from the trim bench at typ.
 
 Offset of the 40 trimmed samples at typ from -40 to 85 C for both load
 returns, from the verify runs of the trim bench at typ. The box drift is
-0.025 to 0.506 uV/C.
+0.005 to 0.404 uV/C.
 
 Offset over a production lot, from the model
 ---------------------------------------------
 
-``make yield`` trims 1000 parts of the Verilog-A model with the production
-procedure. Each part's pair offset and later-stage offset are drawn with
-seed 1 about the model's parameters at typ (from ``signoff sim
-signoff/intrim.toml model --corner typ``). The pair's sigma is taken so
-that the total matches the 457.6 uV sigma of the 40 transistor samples,
-after the later stages' 842 uV sigma at the sense nodes (40 mismatch seeds
-of the later-stage block at typ), divided by the first-stage gain of 19.0.
+``make yield SIGNOFF_RUN=build/signoff/intrim`` trims 1000 parts of the
+Verilog-A model with the production procedure, about the model's
+parameters at typ (from ``signoff sim signoff/intrim.toml model --corner
+typ``), with seed 1. Every spread comes from a run, which the command prints
+with its folder:
+
+.. list-table:: Spreads of ``make yield``, from the sign-off run of version 213356e
+   :header-rows: 1
+
+   * - Spread
+     - Sigma
+     - Run
+   * - Offset before trim
+     - 401.9 uV
+     - trim bench, 40 samples at typ
+   * - Later stages, at the sense nodes
+     - 709.2 uV (37.3 uV at the input, first-stage gain 19.03)
+     - later-stage block deck, 24 mismatch seeds at typ
+   * - Step ratio of each string
+     - 3.84e-6 (n) and 3.36e-6 (p) about 0.004171
+     - the strings' own mismatch, 24 seeds at typ
+   * - Input pair
+     - 400.2 uV
+     - the rest of the offset before trim
 
 .. list-table:: ``make yield``, 1000 model parts at typ, 27 C for the offsets, -40 to 85 C for the drift
    :header-rows: 1
@@ -302,35 +344,35 @@ of the later-stage block at typ), divided by the first-stage gain of 19.0.
      - Least
      - Greatest
    * - Offset before trim
-     - 60.1 uV
-     - 462.9 uV
-     - -1245.6 uV
-     - 1412.0 uV
+     - 26.6 uV
+     - 413.4 uV
+     - -1347.0 uV
+     - 1140.3 uV
    * - Offset after trim
-     - -4.3 uV
-     - 37.7 uV
-     - -67.3 uV
-     - 57.3 uV
+     - -3.7 uV
+     - 37.2 uV
+     - -67.4 uV
+     - 57.2 uV
    * - Drift after trim
-     - 0.239 uV/C
-     - 0.151 uV/C
-     - 0.016 uV/C
-     - 0.824 uV/C
+     - 0.136 uV/C
+     - 0.094 uV/C
+     - 0.000 uV/C
+     - 0.523 uV/C
 
 Every part was trimmed, none ends outside 100 uV or above 3 uV/C, and the
 widest part before trim lies well inside the trim span. The mean before trim
-lies near the nominal part's own offset at code 0 (65 uV at typ in the trim
-bench), while the pair alone has no systematic offset (model bench,
-``pair_offset_uv`` within 0.01 uV at every corner). The command and the line of every part are in
-``build/yield/yield.txt``.
+lies near the nominal part's own offset at code 0 (26.4 uV at typ in the
+trim bench), while the pair alone has no systematic offset (model bench,
+``pair_offset_uv`` within 0.01 uV at every corner). The command and the line
+of every part are in ``build/yield/yield.txt``.
 
 Loop and noise
 --------------
 
 .. image:: plots/open_loop_typ.png
 
-Open-loop gain and phase at typ into 10 kOhm and 10 pF, for codes 0 and +31
-with the load returned to VDD/2 or to vss, from the loop bench at typ. The
+Open-loop gain and phase at typ into 10 kOhm and 10 pF, for codes 0, +31 and
+-31 with the load returned to VDD/2 or to vss, from the loop bench at typ. The
 dashed lines are the 80 dB limit and the -125 deg that a 55 deg margin at
 unity gain allows.
 
@@ -351,13 +393,20 @@ load returned to VDD/2:
 #. Take the code that the first steps predict, and measure codes until the
    code of least residual has both neighbours measured (4 to 6 codes).
 #. Load the picked code, and measure the residual again with the load
-   returned to VDD/2 and to vss. It must agree with the search within
-   1 uV.
-#. Log the part, one line a part:
-   ``part=typ-sample1 code=-2 residual_uv=+53.468 temp=27``.
+   returned to VDD/2 and to vss, together with the input offset
+   V(INN) - V(INP) and the drift from -40 to 85 C. The residual at VDD/2
+   must agree with the search within 1 uV.
+#. Judge the residual of the worse load against the limit of 100 uV, and
+   log the part in one line with pass or fail, the reason, the code, the
+   residual and the temperature that the run reports:
+   ``part=typ-sample1 status=pass reason=within-limit code=+2 residual_uv=+19.596 temp=27 limit_uv=100``.
 
-A measurement that cannot be read (a missing value, a failed operating
-point, a repeated or stale reading) stops the procedure for that part.
+The reasons for a fail are over-limit, beyond-span (a residual over the
+limit at code +31 or -31 with the sign of the offset before trim),
+simulation-failed, log-unreadable, sign-reversed, unrepeatable and
+search-disagrees. A part that stops on an error is logged as a fail before
+the error goes on. A simulation run whose points cannot all be read is
+repeated once with 50 fixed source steps before the part fails.
 
 The code is loaded through ``trim_reg`` (README, section Trim register): six
 rising edges with ``shift`` high move ts, tm4, tm3, tm2, tm1 and tm0 into
@@ -372,7 +421,7 @@ Drawn core
 
 .. image:: plots/input_stage_layout.png
 
-The input stage as drawn by ``layout/input_stage.tcl`` (245.8 by 212.0 um),
+The input stage as drawn by ``layout/input_stage.tcl`` (203.3 by 169.4 um),
 from ``build/layout/input_stage.gds`` by ``tools/plot_layout.py``. Its DRC is
 clean in Magic and in the kit's KLayout deck, and LVS matches
 (``doc/layout.rst``).

@@ -412,7 +412,7 @@ and left the part near -88 uV at its inputs. The benches now read V(OUT) -
 V(MID), where MID drives INP through the same 1 kOhm, so the two bias
 currents cancel as they do on a tester, and the verify run prints V(INN) -
 V(INP) beside it. Their difference is the offset current through 1 kOhm
-(0.04 uV on the nominal part, 1.5 uV at worst over 40 samples), and the
+(0.04 uV on the nominal part, 1.3 uV at worst over 40 samples), and the
 nominal part stays at code 0.
 
 Redrawn core
@@ -530,4 +530,34 @@ than 25 minutes in the transient fallback.
 - The verify run's 27 C point is now the first point of the upward sweep,
   27 to 85 C in 29 C steps, so the drift is read at -40, -15, 27, 56 and
   85 C. This saves one operating point a load, about 3 % of a sample's CPU
-  time, most of which goes into the 34 sweep points.
+  time.
+
+CI time
+-------
+
+The whole CI on a clean clone of version 213356e took 132.4 CPU minutes
+(7,863 s user and 81 s sys) in 27.0 minutes on 8 cores, against a budget of
+90. The sign-off run of ``signoff/intrim.toml`` spent its time, as the sum of
+each run's wall time, in the trim bench (3,418 s: 40 samples at typ of about
+53 s each, and the nominal part with its table of 63 codes at each of four
+corners), the function bench (1,206 s, 665 s of it at slow_cold, where an
+iteration of the transient takes about five times as long as at typ), the
+loop bench (856 s), steer (430 s), model (342 s), startup (316 s) and cmrr
+(258 s). A verify run spends most of its 35 s in the first points of its
+four sweeps, each an operating point from a cold start by source stepping
+(about 390 Newton iterations at about 22 ms), while the 30 further points
+take under two iterations each.
+
+- Folding the verify run's 27 C point into the upward sweep saved one
+  single operating point a load, about 3 % of a sample.
+- Sweeping down from 25 C in 13 C steps (drift at -14 C) lost the cold end
+  in three of four samples, where the 5 C steps converge.
+- The function bench with a largest time step of 1 us stalled 1.09 us into
+  the supply ramp at typ.
+- ngspice's KLU solver gave NaN at the first operating point of a trim run.
+- Both loads in one nested sweep of the load return and the temperature,
+  two cold starts instead of four, took two to five times as long and
+  stopped part way in three of four samples.
+
+The budget stays unmet and is listed in ``signoff/pending``.
+
