@@ -1,5 +1,7 @@
 * intrim function: gain-of-10 stage from the supply ramp
 .include ../spice/intrim.sp
+* klu, as in the steer bench: at -40 C the sparse solver took five times as long an iteration
+.options klu
 
 vsupply vdd 0 pwl 0 0 10u {vdd}
 vmid mid 0 pwl 0 0 10u {vdd/2}

@@ -559,5 +559,19 @@ take under two iterations each.
   two cold starts instead of four, took two to five times as long and
   stopped part way in three of four samples.
 
+The function and startup benches spent five times as long an iteration at
+slow_cold as at typ (82 against 17 ms in the startup bench, with the same
+1,600 to 1,700 iterations), the same stall in the sparse solver's factoring
+at -40 C that the steer bench had met. The function bench now sets
+``.options klu``, which brings it from 648 to 48 s at slow_cold and from 129
+to 50 s at typ with the same figures to five digits. The startup bench keeps
+the sparse solver: with klu its ramp stalled 2 us in at slow_cold with the
+1 us largest step, and with a 100 ns step it passed at the four corners
+(157 to 36 s at slow_cold) but stalled 1.6 us in at ff, bcs, -40 C and
+3.6 V. The loop bench took longer with klu (272 against 187 s at typ), and
+the trim bench's operating points fail with it, so both keep the sparse
+solver. The cmrr and model benches, whose
+operating points are of the same kind, were not tried with it.
+
 The budget stays unmet and is listed in ``signoff/pending``.
 

@@ -196,7 +196,8 @@ Findings
        (``CORE=extracted VDD=V TEMP=T tools/spicerun benches/DECK.sp
        slow_cold``, or ``fast_hot``). Over the six: start-up 10.0 to
        11.6 us, function error 45 to 203 uV (limit 500 uV), settling 5.2
-       to 9.4 us, largest VCE 0.842 V, least steered VCE 0.399 V, CMRR
+       to 9.4 us, largest VCE 0.841 V (the function bench run again with
+       the klu solver), least steered VCE 0.399 V, CMRR
        112.7 to 116.2 dB, noise 6.0 to 8.6 nV/rtHz, supply current 247 to
        453 uA, bias current 10 to 99 nA. The register bench, which
        ``tools/spicerun`` cannot run, ran through ``signoff sim
