@@ -540,13 +540,13 @@ The whole CI on a clean clone of version 213356e took 132.4 CPU minutes
 90. The sign-off run of ``signoff/intrim.toml`` spent its time, as the sum of
 each run's wall time, in the trim bench (3,418 s: 40 samples at typ of about
 53 s each, and the nominal part with its table of 63 codes at each of four
-corners), the function bench (1,206 s, 665 s of it at slow_cold, where an
-iteration of the transient takes about five times as long as at typ), the
-loop bench (856 s), steer (430 s), model (342 s), startup (316 s) and cmrr
+corners), the function bench (1,206 s, 648 s of it at slow_cold), the loop
+bench (856 s), steer (430 s), model (342 s), startup (316 s) and cmrr
 (258 s). A verify run spends most of its 35 s in the first points of its
 four sweeps, each an operating point from a cold start by source stepping
-(about 390 Newton iterations at about 22 ms), while the 30 further points
-take under two iterations each.
+(about 370 Newton iterations at about 22 ms, twice as many as a single
+operating point), while the 30 further points take under two iterations
+each.
 
 - Folding the verify run's 27 C point into the upward sweep saved one
   single operating point a load, about 3 % of a sample.
@@ -557,7 +557,7 @@ take under two iterations each.
 - ngspice's KLU solver gave NaN at the first operating point of a trim run.
 - Both loads in one nested sweep of the load return and the temperature,
   two cold starts instead of four, took two to five times as long and
-  stopped part way in three of four samples.
+  stopped part way in all four samples tried.
 
 The function and startup benches spent five times as long an iteration at
 slow_cold as at typ (82 against 17 ms in the startup bench, with the same
@@ -570,8 +570,11 @@ the sparse solver: with klu its ramp stalled 2 us in at slow_cold with the
 (157 to 36 s at slow_cold) but stalled 1.6 us in at ff, bcs, -40 C and
 3.6 V. The loop bench took longer with klu (272 against 187 s at typ), and
 the trim bench's operating points fail with it, so both keep the sparse
-solver. The cmrr and model benches, whose
-operating points are of the same kind, were not tried with it.
+solver. The cmrr and model benches, whose operating points are of the same
+kind, were not tried with it.
 
-The budget stays unmet and is listed in ``signoff/pending``.
+With the function bench on klu, version d5bd034 took 108.7 CPU minutes
+(6,443 s user and 77 s sys) in 18.5 minutes, with the same figures, and the
+trim bench 3,155 s of it. The budget stays unmet and is listed in
+``signoff/pending``.
 
