@@ -87,7 +87,7 @@ The benches run the clock at 10 MHz and change inputs half a period before each 
 
 ## Building and testing
 
-`make`, the first command on a fresh clone, checks that the generated netlists match their generator, draws and extracts the core, compiles the model and runs the function bench at typ; it ends with the bench's figures (`function typ: error_uv=..., settle_us=..., vce_max_v=...`) and its three rows. `make test` runs, in order: the generator check, `make model` (OpenVAF), `make logic` (the register for the d_cosim benches, Icarus), the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 and the dummy devices, whose terminals all lie on vss, left out by `tools/core_netlist.tcl`), `make rules` (the rule script, the placement measure and the kit's antenna deck), `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, its load-pole row on the core alone and the two layout faults) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, the model, the register and its flow, and the circuit, model and logic faults). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
+`make`, the first command on a fresh clone, checks that the generated netlists match their generator, draws and extracts the core, compiles the model and runs the function bench at typ; it ends with the bench's figures (`function typ: error_uv=..., settle_us=..., vce_max_v=...`), its three rows and a last line that says the run is not a sign-off. `make test` runs, in order: the generator check, `make model` (OpenVAF), `make logic` (the register for the d_cosim benches, Icarus), the tcltest suites, `make layout` (the Magic script, then Magic's own DRC, which fails on any error), `make extract` (Magic's netlist of the core through `signoff extract`, with the schematic's `selft=0` added to every npn13G2 and the dummy devices, whose terminals all lie on vss, left out by `tools/core_netlist.tcl`), `make rules` (the rule script, the placement measure and the kit's antenna deck), `signoff run signoff/input_stage.toml` (the core's DRC, LVS, extraction, its load-pole row on the core alone and the two layout faults) and `signoff run signoff/intrim.toml` (every row of the amplifier on the extracted core, the model, the register and its flow, and the circuit, model and logic faults). `.ci/run` installs what CI needs and runs `make test` with an empty home folder.
 
 | Run | Wall time | CPU time (user + sys) |
 |---|---|---|
