@@ -57,8 +57,8 @@ foreach setting 1 2 3 4 5 6
     let last = length(v(out)) - 1
 
     * a ramp that ends early is run once more at trtol=1, because at trtol=7 the pin switch stalls it
-    * (timestep too small) at slow_cold with 85 C and at fast_hot with 3.6 V and -40 C. reset drops
-    * the options given here, so reltol is given again
+    * (timestep too small) at five of the six crossings of the ranges that are not sign-off corners.
+    * reset drops the options given here, so reltol is given again
     if time[last] < 44.9e-6
       destroy $curplot
       reset

@@ -50,9 +50,9 @@ proc ::intrim::trim::fixture {header netlist top vdd code {aid source}} {
     if {$aid ni {source steps}} {
         error "aid $aid is neither source nor steps"
     }
+    lappend lines ".control" "set noaskquit" "optran 1 1 1 0 1u 0"
     # a sweep's first point gets only itl2 iterations a step, and 50 left it short of the
     # operating point that a single op reaches in one mismatch sample
-    lappend lines ".control" "set noaskquit" "optran 1 1 1 0 1u 0"
     if {$aid eq "steps"} {
         lappend lines "option gminsteps=0 srcsteps=50 noopiter itl2=100"
     } else {
