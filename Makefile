@@ -86,10 +86,12 @@ layout:
 	grep 'magic drc' build/layout/drc.log
 
 # extracted core for both sign-off configurations: Magic's netlist, with the schematic's selft=0
-# on every npn13G2 and without the dummies, whose terminals all lie on vss
+# on every npn13G2, without the dummies, whose terminals all lie on vss, and with the load
+# wiring measured on the GDS in series with each rppd
 extract: layout
 	$(SIGNOFF) extract -D core_netlist= signoff/input_stage.toml input_stage --to build/layout/magic
-	$(TCLSH) tools/core_netlist.tcl build/layout/magic/input_stage.spice build/layout/input_stage.extracted.spice
+	$(PYTHON_EXE) tools/rules/measure_wiring.py $(CORE_GDS) --annotate build/layout/input_stage.wiring
+	$(TCLSH) tools/core_netlist.tcl build/layout/magic/input_stage.spice build/layout/input_stage.extracted.spice build/layout/input_stage.wiring
 
 # verilog-a model of the amplifier, compiled for ngspice
 OPENVAF ?= openvaf

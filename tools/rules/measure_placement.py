@@ -235,6 +235,7 @@ class Extraction:
             if via:
                 vias.append(layer(metal + "_via", via))
         self.metals = {METALS[index][0]: region for index, region in enumerate(metals)}
+        self.vias = {METALS[index][0]: region for index, region in enumerate(vias)}
 
         # MOS, one device a gate finger
         resistor_marker = raw["polyres"] + raw["res"]
@@ -293,6 +294,10 @@ class Extraction:
         circuits = [circuit for circuit in l2n.netlist().each_circuit() if circuit.name == self.top.name]
         if len(circuits) != 1:
             raise CannotMeasure(f"the extraction gave no circuit for {self.top.name}")
+        self.l2n = l2n
+        self.circuit = circuits[0]
+        self.cont = cont
+        self.rppd_heads = heads
 
         # names
         self.names = {}
