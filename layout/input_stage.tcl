@@ -70,7 +70,7 @@ set segment_l {
     6.450 6.480 6.505 6.535 6.565 6.590 6.620 6.650 6.680 6.705 6.735
     6.765 6.795 6.825 6.855 6.885 6.915 6.945 6.975 7.005
 }
-set pairs_per_column 8
+set rising_segments 16
 
 # buses of the channel below the array, bottom to top
 set buses {tail replica cp cn vss}
@@ -83,7 +83,7 @@ set track_pitch 0.8
 set track_w 0.36
 set bus_pitch 1.4
 set bus_w 0.8
-set slot_pitch 9.0
+set segment_gap 0.64
 set column_pitch 21.0
 set top_resistor_pitch 4.0
 
@@ -93,7 +93,6 @@ set bus_y0 52.0
 set ring_y1 83.0
 set east_x 90.0
 set rail_y 7.5
-set block_bottom 3.0
 
 # drawing helpers
 
@@ -201,6 +200,15 @@ proc gds_real8 {value} {
     return [binary format W [expr {($exponent << 56) | $mantissa}]]
 }
 
+# the generator draws an rppd body to 10 nm
+proc body_half {l} {
+    return [expr {round($l * 100.0 + 1e-6) / 200.0}]
+}
+
+proc marker_name {w half} {
+    return [string map {. p} extblock_${w}_[format %.2f [expr {2 * $half}]]]
+}
+
 # kit cells
 
 gds readonly true
@@ -209,9 +217,10 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 # magic writes rppd without EXTBlock, so every resistor gets a marker cell of its own size
 set marker_sizes {}
 foreach l [concat $top_resistor_l $segment_l] w [concat $top_resistor_w [lrepeat [llength $segment_l] $segment_w]] {
-    set name [string map {. p} extblock_${w}_$l]
+    set half [body_half $l]
+    set name [marker_name $w $half]
     if {[lsearch -exact $marker_sizes $name] < 0} {
-        lappend marker_sizes $name [expr {$w + 0.44}] [expr {$l + 1.26}]
+        lappend marker_sizes $name [expr {$w + 0.44}] [expr {2 * $half + 1.26}]
     }
 }
 file mkdir $out_dir/work
@@ -636,169 +645,293 @@ proc place_rppd {x y w l} {
     global resistor_count
     set name r[incr resistor_count]
     set b [place_centered $x $y [list magic::gencell sg13g2::rppd $name w $w l $l m 1 nx 1 bar 0 guard 0]]
+    set half [body_half $l]
+    if {abs(([lindex $b 3] - [lindex $b 1]) / 2.0 - $half - 0.43) > 0.001} {
+        error "rppd $name of $l um drawn [expr {[lindex $b 3] - [lindex $b 1] - 0.86}] um long"
+    }
     box 0um 0um 0um 0um
-    set name [string map {. p} extblock_${w}_$l]
     set mw [expr {$w + 0.44}]
-    set mh [expr {$l + 1.26}]
+    set mh [expr {2 * $half + 1.26}]
     box [snap [expr {$x - $mw / 2.0}]]um [snap [expr {$y - $mh / 2.0}]]um [snap [expr {$x - $mw / 2.0}]]um [snap [expr {$y - $mh / 2.0}]]um
-    getcell $name
+    getcell [marker_name $w $half]
     return $b
 }
 
-# contact centers of an rppd centered on y
-proc contact_y {y l end} {
-    return [expr {$end eq "top" ? $y + $l / 2.0 + 0.24 : $y - $l / 2.0 - 0.24}]
+# metal1 bar over the contacts of a head, from the resistor's box, which magic gives as its poly
+proc head_bar {b end} {
+    lassign $b x1 y1 x2 y2
+    if {$end eq "top"} {
+        return [list [expr {$x1 + 0.02}] [expr {$y2 - 0.335}] [expr {$x2 - 0.02}] [expr {$y2 - 0.045}]]
+    }
+    return [list [expr {$x1 + 0.02}] [expr {$y1 + 0.045}] [expr {$x2 - 0.02}] [expr {$y1 + 0.335}]]
+}
+
+# The generator puts a row of via1 cuts on each head. Cuts of the joins keep 0.22 um from that row,
+# so they lie beyond this level, outside the resistor.
+proc cut_edge {b end} {
+    lassign $b x1 y1 x2 y2
+    return [expr {$end eq "top" ? $y2 + 0.13 : $y1 - 0.13}]
+}
+
+# pSD edge of a resistor, which sets the spacing of neighbours
+proc implant_edge {b end} {
+    return [expr {$end eq "top" ? [lindex $b 3] + 0.18 : [lindex $b 1] - 0.18}]
+}
+
+# metal1 up to metal$top over a box
+proc plate {x1 y1 x2 y2 top} {
+    for {set m 1} {$m <= $top} {incr m} {
+        rect metal$m $x1 $y1 $x2 $y2
+    }
+}
+
+# cut arrays from metal$from to metal$to over a box, which magic fills with as many cuts as fit
+proc cuts {x1 y1 x2 y2 from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        rect via$m $x1 $y1 $x2 $y2
+    }
+}
+
+# a port on metal3 over a metal2 plate, through a 2 x 2 via2 array
+proc port_pad {net x y port} {
+    rect metal3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    cuts [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}] 2 3
+    name_net $net metal3 $x $y $port
 }
 
 # a dummy is shorted across its body in metal2
-proc dummy_tie {x y l} {
-    vwire metal2 $x [contact_y $y $l bottom] [contact_y $y $l top] 0.4
+proc dummy_tie {x b} {
+    vwire metal2 $x [expr {[lindex $b 1] + 0.19}] [expr {[lindex $b 3] - 0.19}] 0.4
+}
+
+proc port_of {net} {
+    global ports segments
+    if {[regexp {^t([np])(\d+)$} $net -> side k]} {
+        return [expr {[llength $ports] + 1 + ($side eq "p" ? $segments + 1 : 0) + $k}]
+    }
+    return [expr {[lsearch $ports $net] + 1}]
 }
 
 set rt_x0 [expr {[east_x vss] + 2.6}]
-set rt_bottom 3.4
-set rt_y [expr {$rt_bottom + 0.24 + $top_resistor_l / 2.0}]
-set rt_top [contact_y $rt_y $top_resistor_l top]
+set rt_bottom 3.03
+set rt_y [snap [expr {$rt_bottom + 0.43 + [body_half $top_resistor_l]}]]
 set rt_x {}
+set rt_box {}
 foreach role {dummy n p p n dummy} j {0 1 2 3 4 5} {
     set x [expr {$rt_x0 + $j * $top_resistor_pitch}]
-    place_rppd $x $rt_y $top_resistor_w $top_resistor_l
+    set b [place_rppd $x $rt_y $top_resistor_w $top_resistor_l]
     if {$role eq "dummy"} {
-        dummy_tie $x $rt_y $top_resistor_l
+        dummy_tie $x $b
         via $x $rail_y 2 5
     } else {
         dict lappend rt_x $role $x
+        dict lappend rt_box $role $b
     }
 }
 lassign [dict get $rt_x n] n_left n_right
 lassign [dict get $rt_x p] p_left p_right
+lassign [dict get $rt_box n] n_left_box n_right_box
+lassign [dict get $rt_box p] p_left_box p_right_box
+set rt_top [lindex $n_left_box 3]
+set rt_foot [lindex $n_left_box 1]
 
-# halves joined at the top, p side in metal2 and n side over it in metal3
-hwire metal2 $p_left $p_right $rt_top 0.37
-via $n_left $rt_top 2 3
-via $n_right $rt_top 2 3
-hwire metal3 $n_left $n_right $rt_top $track_w
-name_net tn_mid metal3 [expr {($n_left + $p_left) / 2.0}] $rt_top
-name_net tp_mid metal2 [expr {($p_left + $p_right) / 2.0}] $rt_top
+# The halves of a side join at their tops through straps of metal1 to metal3 with cut arrays, drawn
+# alike on both sides. Side p's strap runs across its heads; side n's rises over its own heads and
+# crosses above side p's, up to the substrate ring of the pair array.
+set join_low [expr {$rt_top - 0.335}]
+set join_cuts [expr {$rt_top + 0.13}]
+set p_join [expr {$rt_top + 0.75}]
+set n_join [expr {$p_join + 0.3}]
+set join_top {1 82.9 2 83.7 3 84.6}
 
-# vdd into the left half of each side, the top taps out of the right ones
-set link_y {tp0 0.2 tn0 1.0 vdd 1.8}
-hwire metal2 $n_left $p_left $rt_bottom 0.37
-foreach {net x} [list vdd $n_left tn0 $n_right tp0 $p_right] {
-    set y [dict get $link_y $net]
-    vwire metal2 $x $y $rt_bottom 0.3
-    via $x $y 2 3
-    via [east_x $net] $y 3 4
-    hwire metal3 [east_x $net] $x $y $track_w
+set x1 [expr {$p_left - 1.0}]
+set x2 [expr {$p_right + 1.0}]
+plate $x1 $join_low $x2 $p_join 3
+cuts [expr {$x1 + 0.1}] $join_cuts [expr {$x2 - 0.1}] [expr {$p_join - 0.1}] 1 3
+name_net tp_mid metal3 [expr {($p_left + $p_right) / 2.0}] [expr {($join_low + $p_join) / 2.0}]
+
+foreach x [list $n_left $n_right] {
+    foreach m {1 2 3} {
+        rect metal$m [expr {$x - 1.0}] $join_low [expr {$x + 1.0}] [dict get $join_top $m]
+    }
+    cuts [expr {$x - 0.9}] $join_cuts [expr {$x + 0.9}] [expr {$n_join - 0.12}] 1 3
 }
-foreach net {tp0 tn0 vdd} {
-    m4_stub $net [east_x $net] [dict get $link_y $net] [track_of cascode $net]
+set x1 [expr {$n_left - 1.0}]
+set x2 [expr {$n_right + 1.0}]
+foreach m {1 2 3} {
+    rect metal$m $x1 $n_join $x2 [dict get $join_top $m]
 }
+cuts [expr {$x1 + 0.1}] [expr {$n_join + 0.1}] [expr {$x2 - 0.1}] [expr {[dict get $join_top 1] - 0.1}] 1 2
+cuts [expr {$x1 + 0.1}] [expr {$n_join + 0.1}] [expr {$x2 - 0.1}] [expr {[dict get $join_top 2] - 0.1}] 2 3
+name_net tn_mid metal3 [expr {($n_left + $n_right) / 2.0}] [expr {($n_join + [dict get $join_top 3]) / 2.0}]
+
+# vdd enters both left halves at their feet from one strap, fed at its middle from the east riser
+set feed_low 1.9
+set feed_high [expr {$rt_foot + 0.335}]
+set x1 [expr {$n_left - 1.0}]
+set x2 [expr {$p_left + 1.0}]
+plate $x1 $feed_low $x2 $feed_high 2
+cuts [expr {$x1 + 0.1}] [expr {$feed_low + 0.1}] [expr {$x2 - 0.1}] [expr {$rt_foot - 0.13}] 1 2
+set x0 [east_x vdd]
+rect metal3 [expr {$x0 - 0.4}] $feed_low $x2 [expr {$feed_high - 0.05}]
+cuts [expr {($n_left + $p_left) / 2.0 - 1.5}] [expr {$feed_low + 0.1}] [expr {($n_left + $p_left) / 2.0 + 1.5}] [expr {$rt_foot - 0.13}] 2 3
+set y0 [expr {($feed_low + $feed_high - 0.05) / 2.0}]
+rect metal4 [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x0 + 0.4}] [expr {$y0 + 0.4}]
+cuts [expr {$x0 - 0.31}] [expr {$y0 - 0.31}] [expr {$x0 + 0.31}] [expr {$y0 + 0.31}] 3 4
+m4_stub vdd $x0 $y0 [track_of cascode vdd]
+set yt [track_of cascode vdd]
+rect metal3 [expr {$x0 - 0.4}] [expr {$yt - 0.4}] [expr {$x0 + 0.4}] [expr {$yt + 0.4}]
+rect metal4 [expr {$x0 - 0.4}] [expr {$yt - 0.4}] [expr {$x0 + 0.4}] [expr {$yt + 0.4}]
+cuts [expr {$x0 - 0.31}] [expr {$yt - 0.31}] [expr {$x0 + 0.31}] [expr {$yt + 0.31}] 3 4
 
 # vss: the east riser joins the row ties, the bus and the rail under the resistors
 to_bus vss [east_x vss] $rail_y
 via [east_x vss] $rail_y 4 5
 
-# segment columns, serpentine: even columns run up, odd columns down
+# segment strings
 
+# Same-side segments stand head to head in columns, joined across the gap by metal1 and metal2
+# plates as wide as the heads. The columns are n, p, p, n: segments 0 to 15 rise in the first two,
+# 16 to 30 fall in the last two from the same top, so segment k of side n lies beside segment k of
+# side p and the two strings share their centroid.
 set column_x0 [expr {$rt_x0 + 5 * $top_resistor_pitch + ($top_resistor_w + 0.44) / 2.0 + 1.3 + ($segment_w + 0.44) / 2.0}]
-set slots [expr {2 * $pairs_per_column + 2}]
-set block_top [expr {$block_bottom + $slots * $slot_pitch}]
 proc column_x {c} {global column_x0 column_pitch; return [expr {$column_x0 + $c * $column_pitch}]}
-proc slot_y {s} {global block_top slot_pitch; return [expr {$block_top - ($s + 0.5) * $slot_pitch}]}
-if {abs([slot_y [expr {$slots - 1}]] - $rail_y) > 0.001} {
-    error "the bottom dummies miss the vss rail at $rail_y"
-}
-
-# contacts of every tap net as column and y
-set taps {}
 set segments [llength $segment_l]
-set columns [expr {($segments + $pairs_per_column - 1) / $pairs_per_column}]
-for {set c 0} {$c < $columns} {incr c} {
-    set xc [column_x $c]
-    set up [expr {$c % 2 == 0}]
-    for {set s 0} {$s < $slots} {incr s} {
-        set position [expr {$up ? $slots - 1 - $s : $s}]
-        set k [expr {$c * $pairs_per_column + ($position - 1) / 2}]
-        if {$position == 0 || $position > 2 * $pairs_per_column || $k >= $segments} {
-            set l [lindex $segment_l end]
-            place_rppd $xc [slot_y $s] $segment_w $l
-            dummy_tie $xc [slot_y $s] $l
-            if {$s == 0 || $s == $slots - 1} {
-                via $xc [slot_y $s] 2 5
-            } else {
-                # a spare dummy is joined to its neighbour towards the end of the column
-                vwire metal2 $xc [slot_y $s] [slot_y [expr {$up ? $s - 1 : $s + 1}]] 0.4
-            }
+set column_sides {n p p n}
+set segment_box {}
+
+proc stack {columns ks start direction} {
+    global segment_l segment_w segment_gap segment_box
+    set edge $start
+    foreach k $ks {
+        set l [lindex $segment_l $k]
+        set half [expr {[body_half $l] + 0.61}]
+        set y [snap [expr {$edge + $direction * $half}]]
+        foreach {c side} $columns {
+            dict set segment_box $side$k [place_rppd [column_x $c] $y $segment_w $l]
+        }
+        set edge [expr {$y + $direction * ($half + $segment_gap)}]
+    }
+}
+set rising {}
+for {set k 0} {$k < $rising_segments} {incr k} {
+    lappend rising $k
+}
+set falling {}
+for {set k $rising_segments} {$k < $segments} {incr k} {
+    lappend falling $k
+}
+stack {0 n 1 p} $rising [implant_edge $n_left_box bottom] 1
+set string_top [lindex [dict get $segment_box n[lindex $rising end]] 3]
+stack {3 n 2 p} $falling [implant_edge [dict get $segment_box n[lindex $rising end]] top] -1
+
+# joins inside a column, each with a port at its middle
+foreach side {n p} {
+    for {set k 1} {$k < $segments} {incr k} {
+        if {$k == $rising_segments} {
             continue
         }
-        set side [expr {($position - 1) % 2 ? "p" : "n"}]
-        set l [lindex $segment_l $k]
-        place_rppd $xc [slot_y $s] $segment_w $l
-        set first [expr {$up ? "bottom" : "top"}]
-        set last [expr {$up ? "top" : "bottom"}]
-        dict lappend taps t$side$k [list $c [contact_y [slot_y $s] $l $first]]
-        dict lappend taps t$side[expr {$k + 1}] [list $c [contact_y [slot_y $s] $l $last]]
+        set lower [dict get $segment_box $side[expr {$k - 1}]]
+        set upper [dict get $segment_box $side$k]
+        if {$k > $rising_segments} {
+            lassign [list $upper $lower] lower upper
+        }
+        lassign [head_bar $lower top] x1 y1 x2
+        set y2 [lindex [head_bar $upper bottom] 3]
+        plate $x1 $y1 $x2 $y2 2
+        cuts [expr {$x1 + 0.1}] [cut_edge $lower top] [expr {$x2 - 0.1}] [cut_edge $upper bottom] 1 2
+        port_pad t$side$k [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [port_of t$side$k]
     }
 }
 
-# tap lines run in metal3 over the segments, n to the left of the middle and p to the right
-proc side_x {c side} {
-    set xc [column_x $c]
-    return [expr {$side eq "n" ? $xc - 9.5 : $xc + 9.5}]
-}
+# the top resistors feed t0 at the foot of the first two columns; side n's strap passes under the
+# east dummy, side p's runs below it and takes metal3 as well once past the clamp gate line
+set n0_bar [head_bar [dict get $segment_box n0] bottom]
+set p0_bar [head_bar [dict get $segment_box p0] bottom]
+set foot_high [expr {$rt_foot + 0.335}]
+set foot_cuts [expr {$rt_foot - 0.13}]
+set n_low 1.9
+set n_high [expr {$rt_foot - 0.28}]
+set p_low 0.2
+set p_high 1.6
 
-# top resistors into t0 at the foot of the first column
+set x1 [expr {$n_right - 1.0}]
+set x2 [lindex $n0_bar 2]
+plate $x1 $n_low [expr {$n_right + 1.0}] $foot_high 3
+plate [lindex $n0_bar 0] $n_low $x2 $foot_high 3
+plate $x1 $n_low $x2 $n_high 3
+cuts [expr {$x1 + 0.1}] [expr {$n_low + 0.1}] [expr {$x2 - 0.1}] [expr {$n_high - 0.1}] 1 3
+name_net tn0 metal3 [column_x 0] [expr {($n_low + $foot_high) / 2.0}] [port_of tn0]
+
+set x1 [expr {$p_right - 1.0}]
+set x2 [lindex $p0_bar 2]
+set x3 113.6
+plate $x1 $p_low [expr {$p_right + 1.0}] $foot_high 2
+plate $x1 $p_low $x2 $p_high 2
+plate [lindex $p0_bar 0] $p_low $x2 $foot_high 3
+rect metal3 $x3 $p_low $x2 $p_high
+cuts [expr {$x1 + 0.1}] [expr {$p_high + 0.12}] [expr {$p_right + 0.9}] $foot_cuts 1 2
+cuts [expr {$x1 + 0.1}] [expr {$p_low + 0.1}] [expr {$x3 - 0.12}] [expr {$p_high - 0.1}] 1 2
+cuts [expr {$x3 + 0.1}] [expr {$p_low + 0.1}] [expr {$x2 - 0.1}] [expr {$p_high - 0.1}] 1 3
+cuts [expr {[lindex $p0_bar 0] + 0.1}] [expr {$p_high + 0.12}] [expr {$x2 - 0.1}] $foot_cuts 1 3
+name_net tp0 metal3 [column_x 1] [expr {($n_low + $foot_high) / 2.0}] [port_of tp0]
+
+# clamp gates from the east risers to the top taps, gate current only
+set gate_y {tp0 0.2 tn0 1.0}
+foreach net {tp0 tn0} {
+    set y [dict get $gate_y $net]
+    via [east_x $net] $y 3 4
+    m4_stub $net [east_x $net] $y [track_of cascode $net]
+}
+hwire metal3 [east_x tp0] [expr {$p_right - 0.6}] 0.2 $track_w
+via [expr {$p_right - 0.6}] 0.4 2 3
+hwire metal3 [east_x tn0] 113.0 1.0 $track_w
+vwire metal3 113.0 0.82 [expr {$n_low + 0.2}] $track_w
+
+# Sense ends at the foot of the last two columns. At code 31 the collector current leaves through
+# the same port that the second stage senses, so this port is a plate with cut arrays as well.
 foreach side {n p} {
-    set y [dict get $link_y t${side}0]
-    set xs [side_x 0 $side]
-    hwire metal3 [expr {$side eq "n" ? $n_right : $p_right}] $xs $y $track_w
-    vwire metal3 $xs [expr {$y - 0.18}] [lindex [dict get $taps t${side}0] 0 1] $track_w
+    set b [dict get $segment_box $side[expr {$segments - 1}]]
+    lassign [head_bar $b bottom] x1 y1 x2 y2
+    set y0 [expr {[lindex $b 1] - 1.1}]
+    plate $x1 $y0 $x2 $y2 3
+    cuts [expr {$x1 + 0.1}] [expr {$y0 + 0.1}] [expr {$x2 - 0.1}] [cut_edge $b bottom] 1 3
+    name_net t$side$segments metal3 [expr {($x1 + $x2) / 2.0}] [expr {($y0 + [cut_edge $b bottom]) / 2.0}] [port_of t$side$segments]
 }
 
-# at a turn both lines reach the same far level, so the two sides carry equal metal
-set jog_y [dict create \
-    top,n [expr {$block_top + 1.0}] top,p [expr {$block_top + 1.8}] \
-    bottom,n [expr {$block_bottom - 1.0}] bottom,p [expr {$block_bottom - 1.8}]]
-set port 9
-foreach side {n p} {
-    for {set k 0} {$k <= $segments} {incr k} {
-        set net t$side$k
-        set points [dict get $taps $net]
-        foreach point $points {
-            lassign $point c y
-            via [side_x $c $side] $y 2 3
-        }
-        lassign [lindex $points 0] c1 y1
-        if {[llength $points] == 1} {
-            vwire metal3 [side_x $c1 $side] [expr {$y1 - 0.6}] [expr {$y1 + 0.6}] $track_w
-        } else {
-            lassign [lindex $points 1] c2 y2
-            if {$c1 == $c2} {
-                vwire metal3 [side_x $c1 $side] $y1 $y2 $track_w
-            } else {
-                set end [expr {$c1 % 2 == 0 ? "top" : "bottom"}]
-                set yj [dict get $jog_y $end,$side]
-                set yfar [expr {$end eq "top" ? [dict get $jog_y top,p] + 0.18 : [dict get $jog_y bottom,p] - 0.18}]
-                foreach {c y} [list $c1 $y1 $c2 $y2] {
-                    vwire metal3 [side_x $c $side] $y $yfar $track_w
-                    via [side_x $c $side] $yj 3 4
-                }
-                hwire metal4 [side_x $c1 $side] [side_x $c2 $side] $yj $track_w
-            }
-        }
-        name_net $net metal3 [side_x $c1 $side] $y1 [expr {$port + $k}]
-    }
-    incr port [expr {$segments + 1}]
-}
+# turns at the top: side p joins its two inner columns straight across, side n rises in its
+# outer columns and crosses above side p's plate
+set k $rising_segments
+set top_bar [expr {$string_top - 0.335}]
+set top_cuts [expr {$string_top + 0.13}]
+set p_plate [expr {$string_top + 2.6}]
+set n_band [expr {$p_plate + 0.4}]
+set n_plate [expr {$n_band + 3.6}]
 
-# vss rails over the end dummies, joined at the east edge
-set x_right [expr {[column_x [expr {$columns - 1}]] + 12.2}]
-set x_block [expr {[column_x 0] - 10.6}]
+set x1 [lindex [head_bar [dict get $segment_box p[expr {$k - 1}]] top] 0]
+set x2 [lindex [head_bar [dict get $segment_box p$k] top] 2]
+plate $x1 $top_bar $x2 $p_plate 3
+cuts [expr {$x1 + 0.1}] $top_cuts [expr {$x2 - 0.1}] [expr {$p_plate - 0.1}] 1 3
+name_net tp$k metal3 [expr {($x1 + $x2) / 2.0}] [expr {($top_cuts + $p_plate) / 2.0}] [port_of tp$k]
+
+set rise_left [head_bar [dict get $segment_box n[expr {$k - 1}]] top]
+set rise_right [head_bar [dict get $segment_box n$k] top]
+foreach bar [list $rise_left $rise_right] {
+    set x1 [lindex $bar 0]
+    set x2 [lindex $bar 2]
+    plate $x1 $top_bar $x2 $n_plate 3
+    cuts [expr {$x1 + 0.1}] $top_cuts [expr {$x2 - 0.1}] [expr {$n_band - 0.12}] 1 3
+}
+set x1 [lindex $rise_left 0]
+set x2 [lindex $rise_right 2]
+plate $x1 $n_band $x2 $n_plate 3
+cuts [expr {$x1 + 0.1}] [expr {$n_band + 0.1}] [expr {$x2 - 0.1}] [expr {$n_plate - 0.1}] 1 3
+name_net tn$k metal3 [expr {($x1 + $x2) / 2.0}] [expr {($n_band + $n_plate) / 2.0}] [port_of tn$k]
+
+# vss rail under the top resistors, named at the east edge
+set x_right [expr {[column_x 3] + 12.2}]
 hwire metal5 0.0 $x_right $rail_y $bus_w
-hwire metal5 $x_block $x_right [slot_y 0] $bus_w
-vwire metal5 $x_right [expr {$rail_y - $bus_w / 2.0}] [expr {[slot_y 0] + $bus_w / 2.0}] $bus_w
-name_net vss metal5 [expr {$x_right - 0.2}] [expr {($rail_y + [slot_y 0]) / 2.0}] [expr {[lsearch $ports vss] + 1}]
+name_net vss metal5 [expr {$x_right - 0.5}] $rail_y [port_of vss]
 
 # buses, each only as long as its ends
 foreach net $buses {

@@ -179,7 +179,7 @@ proc columns {slots_by_column {lengths {6 6 6 6}}} {
 
 # the top resistors away from the columns, which the dummies check needs to know
 proc tops {} {
-    return [concat [rppd 60 0 2 10 vdd tn0] [rppd 64 0 2 10 vdd tp0]]
+    return [concat [rppd 110 0 2 10 vdd tn0] [rppd 114 0 2 10 vdd tp0]]
 }
 
 # exit code and output of a script
@@ -285,40 +285,40 @@ test top-alternating {halves A-B-A-B are one pitch apart} -body {
     judge [measure --group top [draw halves_abab [halves {n p n p}]]] top
 } -result {1 FAIL -4.0000 +0.0000}
 
-set serpentine {{d n0 p0 n1 p1 d} {d p3 n3 p2 n2 d}}
+set columned {{n1 n0} {p1 p0} {p2 p3} {n2 n3}}
 
-test strings-serpentine {columns running down and up in turn cancel the step between n_k and p_k} -body {
-    set result [measure --segments 4 --group strings --group order --group dummies [draw serpentine [concat [columns $::serpentine] [tops]]]]
-    list [judge $result strings] [lines_of $result order] [lines_of $result dummies]
-} -result {{0 PASS +0.0000 +0.0000} {0 {order PASS: n0, p0, n1 and on to p3, each segment beside the next}} {0 {dummies PASS: 0 npn13G2 and 4 rppd outside the groups, every terminal on vss}}}
+test strings-columns {columns n, p, p, n with the strings turning at the top share their centroid} -body {
+    set result [measure --segments 4 --group strings --group order [draw columned [columns $::columned]]]
+    list [judge $result strings] [lines_of $result order]
+} -result {{0 PASS +0.0000 +0.0000} {0 {order PASS: n0 to n3, each segment beside its partner of side p}}}
 
-test strings-one-way {columns that both run down leave side n one slot above side p} -body {
-    judge [measure --segments 4 --group strings [draw one_way [columns {{d n0 p0 n1 p1 d} {d n2 p2 n3 p3 d}}]]] strings
-} -result {1 FAIL +0.0000 +9.0000}
+test strings-alternating {columns n, p, n, p leave side n one column pitch left of side p} -body {
+    judge [measure --segments 4 --group strings [draw alternating [columns {{n1 n0} {p1 p0} {n2 n3} {p2 p3}}]]] strings
+} -result {1 FAIL -26.0000 +0.0000}
 
-test strings-near-bound {longer segments in one column leave an offset, held to 0.29 um} -body {
-    set within [measure --segments 4 --group strings [draw within [columns $::serpentine {6.2 5.85}]]]
-    set beyond [measure --segments 4 --group strings [draw beyond [columns $::serpentine {6.2 5.8}]]]
+test strings-near-bound {longer segments in the last two columns leave an offset, held to 0.29 um} -body {
+    set within [measure --segments 4 --group strings [draw within [columns $::columned {6 6 6.1 6.1}]]]
+    set beyond [measure --segments 4 --group strings [draw beyond [columns $::columned {6 6 6.2 6.2}]]]
     list [judge $within strings] [judge $beyond strings]
-} -result {{0 PASS +0.0000 +0.2614} {1 FAIL +0.0000 +0.3000}}
+} -result {{0 PASS +0.2149 +0.0000} {1 FAIL +0.4262 +0.0000}}
 
-test strings-swapped {two segments swapped break the order on both sides of them} -body {
-    lines_of [measure --segments 4 --group order [draw swapped [columns {{d n0 p0 p1 n1 d} {d p3 n3 p2 n2 d}}]]] order
-} -result {1 {order FAIL: p0 at x=0.000 y=-18.000 and n1 at x=0.000 y=-36.000 are not beside each other} {order FAIL: p1 at x=0.000 y=-27.000 and n2 at x=26.000 y=-36.000 are not beside each other}}
+test strings-swapped {two segments of side n exchanged leave both apart from their partners} -body {
+    lines_of [measure --segments 4 --group order [draw swapped [columns {{n0 n1} {p1 p0} {p2 p3} {n2 n3}}]]] order
+} -result {1 {order FAIL: n0 at x=0.000 y=0.000 and p0 at x=26.000 y=-9.000 are not beside each other} {order FAIL: n1 at x=0.000 y=-9.000 and p1 at x=26.000 y=0.000 are not beside each other}}
 
-test strings-gap {a segment across an empty slot from its neighbours is beside neither} -body {
-    lines_of [measure --segments 4 --group order [draw gap [columns {{d n0 p0 n1 p1 d} {d p3 n3 p2 {} n2}}]]] order
-} -result {1 {order FAIL: p1 at x=0.000 y=-36.000 and n2 at x=26.000 y=-45.000 are not beside each other} {order FAIL: n2 at x=26.000 y=-45.000 and p2 at x=26.000 y=-27.000 are not beside each other}}
+test strings-gap {a segment across an empty column from its partner is not beside it} -body {
+    lines_of [measure --segments 2 --group order [draw gap [columns {{n1 n0} {} {p1 p0}}]]] order
+} -result {1 {order FAIL: n0 at x=0.000 y=-9.000 and p0 at x=52.000 y=-9.000 are not beside each other} {order FAIL: n1 at x=0.000 y=0.000 and p1 at x=52.000 y=0.000 are not beside each other}}
 
-test strings-parted {a narrow body in the gap at a column turn parts the two segments} -body {
-    set lines [columns $::serpentine]
-    lappend lines {*}[rppd 13 -36 2 6 vss vss]
+test strings-parted {a narrow body between two partners parts them} -body {
+    set lines [columns $::columned]
+    lappend lines {*}[rppd 13 -9 2 6 vss vss]
     lines_of [measure --segments 4 --group order [draw parted $lines]] order
-} -result {1 {order FAIL: p1 at x=0.000 y=-36.000 and n2 at x=26.000 y=-36.000 are not beside each other}}
+} -result {1 {order FAIL: n0 at x=0.000 y=-9.000 and p0 at x=26.000 y=-9.000 are not beside each other}}
 
 test dummy-on-tap {a dummy segment with one end on a tap fails} -body {
-    lines_of [measure --segments 4 --group dummies [draw dummy_tap [concat [columns {{d n0 p0 n1 p1 d:tn1} {d p3 n3 p2 n2 d}}] [tops]]]] dummies
-} -result {1 {dummies FAIL: rppd dummy at x=0.000 y=-45.000 has its ends on tn1 and vss}}
+    lines_of [measure --segments 4 --group dummies [draw dummy_tap [concat [columns {{n1 n0 d:tn1} {p1 p0} {p2 p3} {n2 n3}}] [tops]]]] dummies
+} -result {1 {dummies FAIL: rppd dummy at x=0.000 y=-18.000 has its ends on tn1 and vss}}
 
 # inputs that cannot be measured
 
@@ -353,8 +353,8 @@ test missing-side {a group without one of its sides cannot be measured} -body {
 } -result {2 {placement: error: pair: no npn13G2 with collector cp, base inp and emitter tail}}
 
 test missing-segment {a string without one of its segments cannot be measured} -body {
-    measure --segments 4 --group strings [draw no_segment [columns {{d n0 p0 {} p1 d} {d p3 n3 p2 n2 d}}]]
-} -result {2 {placement: error: strings: no rppd between tn1 and tn2}}
+    measure --segments 4 --group strings [draw no_segment [columns {{n1 n0} {p1 p0} {{} p3} {n2 n3}}]]
+} -result {2 {placement: error: strings: no rppd between tp2 and tp3}}
 
 test shorted-labels {two labels on one net fail, whatever the groups} -body {
     set lines [cascodes]

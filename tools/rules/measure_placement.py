@@ -17,12 +17,10 @@ from gds_file import CannotMeasure, read_top
 # step fails, as when one side's device is moved by a step.
 GRID = 0.005
 
-# The strings cannot share a centroid exactly. Segment n_k lies one slot pitch (9 um) before p_k
-# along the string, and the columns run down and up in turn so that these steps cancel column by
-# column. What is left comes from the columns' unequal lengths: 8, 8, 8 and 7 pairs of segments
-# that grow by 0.42 % each, which leaves 0.148 um along the columns in the core. The bound is one
-# slot pitch over the 31 pairs, the offset that a single pair left uncancelled would give. A string
-# whose columns all run one way is a whole pitch off.
+# The strings cannot share a centroid exactly. Segment k of side n stands beside segment k of side p,
+# in columns n, p, p, n, with segments 0 to 15 in the first two columns and 16 to 30 in the last two.
+# Across the columns this leaves the difference of the two halves' areas, 0.029 um in the core. One
+# pair of segments in exchanged columns moves side n by 1.35 um, and the bound is a fifth of that.
 STRING_LIMIT = 0.29
 
 SEGMENTS = 31
@@ -553,27 +551,24 @@ class Judge:
     def judge_order(self):
         extraction = self.extraction
         strings = self.strings()
-        sequence = []
-        for k in range(self.segments):
-            sequence.append((f"n{k}", strings["n"][k]))
-            sequence.append((f"p{k}", strings["p"][k]))
-        boxes = {}
-        for name, chain in sequence:
-            box = db.Box()
-            for device in chain:
-                box += device.box
-            boxes[name] = box
         breaks = []
-        for (first, first_chain), (second, second_chain) in zip(sequence, sequence[1:]):
-            own = {id(device) for device in first_chain + second_chain}
+        for k in range(self.segments):
+            first, second = strings["n"][k], strings["p"][k]
+            boxes = []
+            for chain in (first, second):
+                box = db.Box()
+                for device in chain:
+                    box += device.box
+                boxes.append(box)
+            own = {id(device) for device in first + second}
             others = [device.box for device in extraction.devices["rppd"] if id(device) not in own]
-            if not self.beside(boxes[first], boxes[second], others):
-                breaks.append(f"{first} at {extraction.place(boxes[first])} and {second} at "
-                              f"{extraction.place(boxes[second])} are not beside each other")
+            if not self.beside(boxes[0], boxes[1], others):
+                breaks.append(f"n{k} at {extraction.place(boxes[0])} and p{k} at "
+                              f"{extraction.place(boxes[1])} are not beside each other")
         for text in breaks:
             self.report("order", False, text)
         if not breaks:
-            self.report("order", True, f"n0, p0, n1 and on to p{self.segments - 1}, each segment beside the next")
+            self.report("order", True, f"n0 to n{self.segments - 1}, each segment beside its partner of side p")
 
     # dummies
 
