@@ -51,18 +51,18 @@ foreach setting 1 2 3 4 5 6
     if $setting = 5
       alterparam sign_target=1
     end
+    * At trtol=7 the pin switch stalled the ramp (timestep too small) at slow_cold and at five of the
+    * six crossings of the ranges that are not sign-off corners, so the ramp takes trtol=1, and one
+    * that still ends early is run once more at trtol=7. reset drops the options given here, so
+    * reltol is given again
     reset
-    option reltol=1e-4 trtol=7
+    option reltol=1e-4 trtol=1
     tran 100n 45u 0 1u
     let last = length(v(out)) - 1
-
-    * a ramp that ends early is run once more at trtol=1, because at trtol=7 the pin switch stalls it
-    * (timestep too small) at five of the six crossings of the ranges that are not sign-off corners.
-    * reset drops the options given here, so reltol is given again
     if time[last] < 44.9e-6
       destroy $curplot
       reset
-      option reltol=1e-4 trtol=1
+      option reltol=1e-4 trtol=7
       tran 100n 45u 0 1u
       let last = length(v(out)) - 1
     end

@@ -77,14 +77,14 @@ set copy [list "let last = length(v(out)) - 1" "let index = 0" \
     "foreach net \$guessnets" "  let index = index + 1" "  let guess = v(\$net)\[last\]" \
     "  alterparam guess\$&index = \$&guess" "end" "destroy all" "reset"]
 
-# the ramp takes the startup bench's tolerances: with the trtol of 1 that the
-# sign-off configuration gives every bench, ramps from zero stalled early on
-# the reference's npn13G2 or the input pair at fast_hot and at ss, -40 C and
-# 3.6 V; reset drops the options again
+# The ramp takes reltol=1e-4 and trtol=1. With the startup bench's trtol of 7 it
+# stalled 1.5 us in on the input pair at ss, -40 C and 3.6 V once the strings
+# were redrawn, and trtol=1 runs through at the four corners and the six
+# crossings of the ranges; reset drops the options again
 spill $ramp_file [list $note \
     "* the deck's sources carry a dc value and a pwl ramp from zero, which only the ramp uses" \
     ".include [file tail $guess_file]" \
-    ".control" "option reltol=1e-4 trtol=7" "tran 100n 30u 0 1u" {*}$copy ".endc"]
+    ".control" "option reltol=1e-4 trtol=1" "tran 100n 30u 0 1u" {*}$copy ".endc"]
 
 # the sweep takes steps of 5 C at most, as the trim bench's drift sweep, and
 # ends on the deck's own temperature
