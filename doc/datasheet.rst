@@ -11,9 +11,12 @@ sign-magnitude on six pins, from -31 to +31, held by the host-side register
 ``trim_reg``.
 
 Unless a row says otherwise, every figure comes from ``signoff run
-signoff/intrim.toml`` in ``make test`` on a clean clone of version 213356e.
+signoff/intrim.toml`` in ``make test`` on a clean clone of version be2344b.
 That run simulates the drawn and extracted input stage with the other four
-blocks as schematics (written "extracted" below). No figure of the schematic
+blocks as schematics (written "extracted" below). The extracted core carries
+its capacitance from Magic and, in series with its resistors, the wiring of
+the collector loads as measured on its GDS, so the trim figures count that
+wiring. No figure of the schematic
 core is given, because the extracted core replaces it in every bench. Offset, drift and CMRR are
 over 40 mismatch samples at typ. The other rows are taken at the four
 corners below, and minimum and maximum are over the corners.
@@ -121,23 +124,23 @@ Electrical characteristics
      - Source
    * - Offset before trim
      - code 0, 27 C, typ, 40 samples
-     - -602 uV
-     - sigma 402 uV
-     - 991 uV
+     - -599 uV
+     - sigma 408 uV
+     - 984 uV
      - sigma at most 750 uV
      - extracted, trim bench
    * - Offset after trim
      - 27 C, typ, 40 samples, worse load
-     - -63.5 uV
+     - -65.6 uV
      -
-     - 54.4 uV
+     - 57.0 uV
      - -100 to 100 uV
      - extracted, trim bench
    * - Drift after trim
      - -40 to 85 C, typ, 40 samples
-     - 0.005 uV/C
+     - 0.004 uV/C
      -
-     - 0.404 uV/C
+     - 0.623 uV/C
      - at most 3 uV/C (1 stretch)
      - extracted, trim bench
    * - Trim span, smaller direction
@@ -149,11 +152,18 @@ Electrical characteristics
      - extracted, trim bench
    * - Largest trim step
      - 27 C
-     - 114.6 uV
      - 115.0 uV
-     - 115.3 uV
+     - 115.4 uV
+     - 115.7 uV
      - at most 120 uV
      - extracted, trim bench
+   * - Wiring beside a trim segment
+     - largest share of its segment, typical (high-end) sheet and cut values
+     -
+     - 0.37 % (0.48 %)
+     -
+     - at most 1 % (2 %), own rows
+     - GDS of the drawn core, wiring bench
    * - Open-loop DC gain
      - 10 kOhm and 10 pF, codes 0, +31 and -31, both load returns
      - 101.9 dB
@@ -163,16 +173,16 @@ Electrical characteristics
      - extracted, loop bench
    * - Phase margin
      - unity gain, same settings
-     - 74.6 deg
-     - 80.1 deg
-     - 87.4 deg
+     - 75.7 deg
+     - 81.2 deg
+     - 88.8 deg
      - at least 55 deg
      - extracted, loop bench
    * - Unity-gain frequency
      - same settings
-     - 2.45 MHz
-     - 3.04 MHz
-     - 4.09 MHz
+     - 2.51 MHz
+     - 3.13 MHz
+     - 4.27 MHz
      -
      - extracted, loop bench
    * - Start-up
@@ -184,7 +194,7 @@ Electrical characteristics
      - extracted, startup bench
    * - DC CMRR
      - common mode 0.1 V each way, typ, 40 samples
-     - 104.3 dB
+     - 104.7 dB
      -
      - 120 dB (resolution)
      - at least 85 dB
@@ -212,23 +222,23 @@ Electrical characteristics
      - extracted, bias bench
    * - Static error, gain of 10
      - input staircase, code 0
-     - 80.2 uV
-     - 90.4 uV
-     - 94.7 uV
+     - 80.1 uV
+     - 90.2 uV
+     - 94.5 uV
      - at most 500 uV
      - extracted, function bench
    * - Settling to 0.1 %
      - gain of 10, 150 mV input step
-     - 5.01 us
-     - 6.84 us
-     - 9.82 us
+     - 5.02 us
+     - 6.86 us
+     - 9.83 us
      - at most 10 us at typ
      - extracted, function bench
    * - Largest VCE of any npn13G2
      - whole function run, ramp included
-     - 0.678 V
+     - 0.679 V
      - 0.762 V
-     - 0.834 V
+     - 0.835 V
      - at most 1.2 V
      - extracted, function bench
    * - Least VCE of the pair, fully steered
@@ -240,7 +250,7 @@ Electrical characteristics
      - extracted, steer bench
    * - Tester's reading less the input offset
      - verify run at 27 C, worse load, nominal part at each corner
-     - 0.019 uV
+     - 0.018 uV
      - 0.036 uV
      - 0.058 uV
      - at most 12 uV (own row)
@@ -254,9 +264,9 @@ Electrical characteristics
      - extracted, loop bench
    * - First-stage load pole
      - code +31, whole amplifier
-     - 3.87 MHz
-     - 4.38 MHz
-     - 4.84 MHz
+     - 4.16 MHz
+     - 4.70 MHz
+     - 5.21 MHz
      - at least 3 MHz (own row)
      - extracted, loop bench
    * - Offset move through ``trim_reg``, code 0 to +5
@@ -276,13 +286,13 @@ Electrical characteristics
    * - Model against transistors
      - offset at every code, typ, 27 C
      -
-     - 0.91 uV
+     - 1.03 uV
      -
      - at most 30 uV
      - model and extracted, model bench
 
 The typical gain, margin and unity-gain frequency are the least of the six
-loop settings at typ; the greatest unity-gain frequency there is 3.46 MHz. Every row of the specification is met,
+loop settings at typ; the greatest unity-gain frequency there is 3.61 MHz. Every row of the specification is met,
 and no row is unmet.
 
 Trim transfer and offset
@@ -305,7 +315,7 @@ after trim (worse of the two load returns), from the trim bench at typ.
 
 Offset of the 40 trimmed samples at typ from -40 to 85 C for both load
 returns, from the verify runs of the trim bench at typ. The box drift is
-0.005 to 0.404 uV/C.
+0.004 to 0.623 uV/C.
 
 Offset over a production lot, from the model
 ---------------------------------------------
@@ -316,23 +326,23 @@ parameters at typ (from ``signoff sim signoff/intrim.toml model --corner
 typ``), with seed 1. Every spread comes from a run, which the command prints
 with its folder:
 
-.. list-table:: Spreads of ``make yield``, from the sign-off run of version 213356e
+.. list-table:: Spreads of ``make yield``, from the sign-off run of version be2344b
    :header-rows: 1
 
    * - Spread
      - Sigma
      - Run
    * - Offset before trim
-     - 401.9 uV
+     - 408.0 uV
      - trim bench, 40 samples at typ
    * - Later stages, at the sense nodes
-     - 709.2 uV (37.3 uV at the input, first-stage gain 19.03)
+     - 709.2 uV (37.3 uV at the input, first-stage gain 19.04)
      - later-stage block deck, 24 mismatch seeds at typ
    * - Step ratio of each string
-     - 3.84e-6 (n) and 3.36e-6 (p) about 0.004171
+     - 3.73e-6 (n) and 3.53e-6 (p) about 0.004172 (n) and 0.004171 (p)
      - the strings' own mismatch, 24 seeds at typ
    * - Input pair
-     - 400.2 uV
+     - 406.3 uV
      - the rest of the offset before trim
 
 .. list-table:: ``make yield``, 1000 model parts at typ, 27 C for the offsets, -40 to 85 C for the drift
@@ -344,26 +354,27 @@ with its folder:
      - Least
      - Greatest
    * - Offset before trim
-     - 26.6 uV
-     - 413.4 uV
-     - -1347.0 uV
-     - 1140.3 uV
+     - 26.4 uV
+     - 419.6 uV
+     - -1368.1 uV
+     - 1157.1 uV
    * - Offset after trim
-     - -3.7 uV
+     - -3.6 uV
      - 37.2 uV
-     - -67.4 uV
-     - 57.2 uV
+     - -67.1 uV
+     - 57.3 uV
    * - Drift after trim
-     - 0.136 uV/C
-     - 0.094 uV/C
-     - 0.000 uV/C
-     - 0.523 uV/C
+     - 0.134 uV/C
+     - 0.093 uV/C
+     - 0.001 uV/C
+     - 0.530 uV/C
 
 Every part was trimmed, none ends outside 100 uV or above 3 uV/C, and the
 widest part before trim lies well inside the trim span. The mean before trim
-lies near the nominal part's own offset at code 0 (26.4 uV at typ in the
-trim bench), while the pair alone has no systematic offset (model bench,
-``pair_offset_uv`` within 0.01 uV at every corner). The command and the line
+lies near the nominal part's own offset at code 0 (26.3 uV at typ in the
+trim bench), while the pair alone has a systematic offset of -0.13 to
+-0.16 uV over the corners (model bench, ``pair_offset_uv``), as the 0.10 Ohm
+by which side N's top-resistor wiring exceeds side P's gives. The command and the line
 of every part are in ``build/yield/yield.txt``.
 
 Loop and noise
@@ -399,7 +410,7 @@ load returned to VDD/2:
 #. Judge the residual of the worse load against the limit of 100 uV, and
    log the part in one line with pass or fail, the reason, the code, the
    residual and the temperature that the run reports:
-   ``part=typ-sample1 status=pass reason=within-limit code=+2 residual_uv=+19.596 temp=27 limit_uv=100``.
+   ``part=typ-sample1 status=pass reason=within-limit code=+2 residual_uv=+54.120 temp=27 limit_uv=100``.
 
 The reasons for a fail are over-limit, beyond-span (a residual over the
 limit at code +31 or -31 with the sign of the offset before trim),
@@ -421,7 +432,7 @@ Drawn core
 
 .. image:: plots/input_stage_layout.png
 
-The input stage as drawn by ``layout/input_stage.tcl`` (203.3 by 169.4 um),
+The input stage as drawn by ``layout/input_stage.tcl`` (202.9 by 169.4 um),
 from ``build/layout/input_stage.gds`` by ``tools/plot_layout.py``. Its DRC is
 clean in Magic and in the kit's KLayout deck, and LVS matches
 (``doc/layout.rst``).

@@ -429,6 +429,59 @@ Redrawn core
   beside vdd. dn now runs above the cascode row and dp below it (20.5 and
   20.0 fF extracted).
 
+Wiring of the trim strings
+--------------------------
+
+The first drawn strings joined consecutive segments of a side through a single
+Via2 cut on each head and a 0.36 um Metal3 line, because the interleaved order
+n0, p0, n1 put the other side's segment between them. The extraction carries
+capacitance only, so every bench passed, but the links lay in series with the
+segments. Measured on the GDS (``tools/rules/measure_wiring.py``) the wiring
+beside a segment was 23.0 to 23.2 Ohm inside a column and 51.0 to 54.0 Ohm at a
+column turn, up to 60.5 % of a segment, and side N's top path was 11.0 Ohm
+above side P's. With these values in the extracted netlist the trim bench at
+typ read a largest step of 181.1 uV and a span of 4.50 mV
+(``signoff sim signoff/intrim.toml trim --corner typ --samples 0``).
+
+- The segments of a side now stand head to head in columns n, p, p, n, joined
+  by plates as wide as the heads, and the turns, the feeds to t0 and the top
+  halves' joins are straps with cut arrays. The wiring beside a segment is at
+  most 0.37 % (0.48 % at high-end values), the top paths lie 0.10 Ohm apart,
+  and the same trim run reads 115.4 uV and 3.558 mV.
+- The first redraw left the sense ends tn31 and tp31 on 2 x 2 Via2 pads, which
+  put 2.4 Ohm (2.5 %) into the last step, because at code 31 the current leaves
+  through the port that the second stage senses. They are plates with cut
+  arrays, 0.24 Ohm.
+- The strap proc painted every metal from Metal1 up to its top layer, so side
+  N's join, drawn as three straps of rising height, carried Metal1 into the
+  pair array's substrate ring and shorted tn_mid to tail and vss. The join now
+  paints each metal to its own height.
+- Via areas that overlapped in an L failed Magic's Via1 width and spacing
+  rules at the inner corner. Every via area is a rectangle of its own, 0.22 um
+  from the next.
+- A command bench of kind analog must read the simulated netlist, so the
+  wiring bench checks that ``$SIGNOFF_NETLIST`` carries every branch it
+  measures, which also catches a netlist built without the wiring.
+
+Loop ramp after the strings were redrawn
+----------------------------------------
+
+With the redrawn core and its wiring, the loop bench's ramp to code -31 stalled
+at the pin switch at slow_cold and at ff, wcs, 85 C and 3.0 V (timestep too
+small 25.38 us in, on the reference's xq1). The repeat at trtol=1 finished and
+gave every figure, but the abort of the first ramp stays in the log, and the
+sign-off voided both runs. The core without its wiring resistors stalled as
+well, 1.64 us into the supply ramp at slow_cold, so the stall follows the time
+steps rather than the wiring. A largest step of 100 ns (stalled 25.42 us in),
+pin edges of 2 us or a sign edge 2 us ahead of the magnitude (both 1.64 us
+in), reltol=1e-3 (25.45 us) and a switch to trtol=1 at 20 us (20.1 us in) all
+stalled at slow_cold. The ramp now takes trtol=1 first and trtol=7 on a
+repeat. The ramp at code 0 that gives the other settings their guesses
+(``benches/ramp_start.spice``) then stalled 1.5 us in on the input pair at ss,
+wcs, -40 C and 3.6 V with trtol=7, and takes trtol=1 as well. With both, the
+loop bench runs through without a repeat at the four corners and the six
+crossings (``signoff sim signoff/intrim.toml loop --corner CORNER --at ...``).
+
 Operating points at the crossings of the ranges
 -----------------------------------------------
 
@@ -577,4 +630,15 @@ With the function bench on klu, version d5bd034 took 108.7 CPU minutes
 (6,443 s user and 77 s sys) in 18.5 minutes, with the same figures, and the
 trim bench 3,155 s of it. The budget stays unmet and is listed in
 ``signoff/pending``.
+
+Version be2344b, with the strings redrawn, their wiring in the simulated core
+and the loop's ramps at trtol=1, took 163.4 CPU minutes (9,694 s user and
+110 s sys) in 28.4 minutes. As the sum of each run's wall time, the trim bench
+took 4,647 s (40 samples of 61 to 110 s, and the four nominal parts), the
+loop bench 1,372 s, steer 616 s, model 430 s, startup 409 s, cmrr 292 s and
+function 272 s. On the same machine the verify run of sample 19 alone took
+65 s with the redrawn core, 65 s with the same core without its wiring
+resistors and 73 s with the core of d5bd034, so the redraw did not slow the
+trim bench. The loop bench, whose ramps now take trtol=1, took 1,372 s
+against 856 s in version 213356e.
 

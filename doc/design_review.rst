@@ -442,3 +442,10 @@ signoff/intrim.toml trim --corner typ --samples 40`` on the extracted core.
        trtol=1.
      - C4 above: at that point 102.9 to 106.6 dB and 83.7 to 86.3 deg over
        the six settings, and every deck bench at the six crossings.
+   * - G9
+     - Single-cut links (23 to 54 Ohm), unseen by the extraction, made the
+       largest step 181.1 uV.
+     - major
+     - Segments head to head joined by plates, wiring measured on the GDS
+       and simulated.
+     - Rows step_wiring, top_wiring_difference and trim_step.

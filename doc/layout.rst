@@ -5,7 +5,7 @@ The drawn core is the cell ``input_stage`` of ``spice/input_stage.sp``. It is
 drawn by one Magic script, ``layout/input_stage.tcl``, from the kit's devices:
 sg13_hv MOS and rppd from Magic's IHP generators, and npn13G2 from the kit's
 cell in ``sg13g2_pr.gds``, read after ``gds readonly true``. The cell is
-203.3 um wide and 169.4 um high (34,450 um2), with its lower left corner at
+202.9 um wide and 169.4 um high (34,384 um2), with its lower left corner at
 the origin. Its GDS is written to ``build/layout/input_stage.gds`` and is not
 committed.
 
@@ -14,11 +14,11 @@ committed.
 
 The input pair and its replica diodes fill the upper left. Below them lie a
 short channel of Metal5 buses and four rows of MOS devices. The top resistors
-stand under the right end of the pair array, and the trim strings take the
-whole height on the right.
+stand under the right end of the pair array, and the trim strings stand in
+four columns on the right.
 
 The two sides of every matched group of devices share their centroid
-exactly, on the 5 nm grid, and the two trim strings come within 0.15 um. The
+exactly, on the 5 nm grid, and the two trim strings come within 0.03 um. The
 script checks the MOS groups and stops with an error if one is off, and
 ``make rules`` measures every group on the GDS
 (``tools/rules/measure_placement.py``).
@@ -49,12 +49,11 @@ script checks the MOS groups and stops with an error if one is off, and
      - centred on the cascodes, 0 in both axes
    * - trim strings
      - 31 segments
-     - 0 across the columns, 0.15 um along them
+     - 0.029 um across the columns, 0 along them
 
-The strings cannot share their centroid exactly, because segment n_k lies one
-slot before p_k along its column. The columns run up and down in turn, so
-these offsets cancel column by column except for the unequal lengths of the
-columns.
+The strings cannot share their centroid exactly, because the first two
+columns hold 16 segments and the last two 15 longer ones, so their areas
+differ by 0.1 %.
 
 Input pair
 ----------
@@ -187,36 +186,138 @@ Each top resistor (RT) is drawn as two halves of 2 um by 77.115 um in series.
 The six resistors of the row, at 4 um pitch, are a dummy, N, P, P, N and a
 dummy, so the halves of each side lie at equal distances from the middle and
 both sides share their centroid. vdd enters the left half of each side at its
-foot, the halves of a side are joined at the top (side P in Metal2, side N
-over it in Metal3), and tn0 and tp0 leave the right halves at their feet, so
-the current runs up one half and down the other on both sides. A half is
-77.115 um, so that the two halves with their four contact ends make 20 kOhm
-at typ. The schematic has the same two halves a side (xrtop_n1 and xrtop_n2),
-and their midpoints carry the labels tn_mid and tp_mid, so that the extracted
-core keeps the names and the benches' node guesses reach them.
+foot, the halves of a side are joined at the top, and tn0 and tp0 leave the
+right halves at their feet, so the current runs up one half and down the
+other on both sides. A half is 77.115 um, so that the two halves with their
+four contact ends make 20 kOhm at typ. The schematic has the same two halves a
+side (xrtop_n1 and xrtop_n2), and their midpoints carry the labels tn_mid and
+tp_mid, so that the extracted core keeps the names and the benches' node
+guesses reach them.
 
-The 62 segments (20 um wide) are interleaved segment by segment, n0, p0, n1,
-p1 and so on, in four columns of eight pairs (seven in the last) at 21 um
-pitch, with dummies at both ends of every column and two more at the foot of
-the last. The first column runs up from its foot beside the top resistors,
-and the columns run up and down in turn, so a string passes from one column
-to the next at the top or the bottom. The slot pitch is 9.0 um.
+Both joins at the top are straps of Metal1, Metal2 and Metal3 with cut arrays
+over the heads. Side P's strap runs straight across its two heads. Side N's
+strap rises over its own heads and crosses above side P's, up to the
+substrate ring of the pair array. At the feet, one strap of Metal1 and Metal2
+joins the two left halves, and vdd reaches its middle from the east riser
+through a Metal3 strap and 2 x 2 cut arrays. Side N's strap to t0 runs under
+the east dummy to the foot of the first string column, and side P's runs below
+it to the foot of the second.
 
-The tap lines run in Metal3 over the segments and reach the contact bars
-through Via2, those of side N 9.5 um left of a column's middle and those of
-side P 9.5 um right of it, so the wires of the two sides mirror each other.
-At a turn the lines of both sides reach the same far level and cross to the
-next column in Metal4, so both carry the same metal. The extracted
-capacitances of tn_k and tp_k agree within 0.07 fF for k from 1 to 31. The top
-taps tn0 and tp0 (32.1 and 32.3 fF) also feed the gates of the drain clamps.
+The 62 segments (20 um wide) stand in four columns at 21 um pitch, in the
+order n, p, p, n. Segments 0 to 15 rise in the first two columns from the
+feet of the top resistors, and segments 16 to 30 fall in the last two from
+the same top, so segment k of side N stands beside segment k of side P at the
+same height. The segments of a column stand head to head, their implant edges
+0.64 um apart, and the two heads of a tap are joined by a plate of Metal1 and
+Metal2 as wide as the heads, with a row of Via1 cuts across the gap beside
+the generator's own cuts. At the top, side P crosses from its second column
+to its third in Metal1 to Metal3, and side N rises in its first and fourth
+columns and crosses above side P's plate in the same metals. The sense ends
+tn31 and tp31, at the feet of the last two columns, are plates of Metal1 to
+Metal3 as well, because at code 31 the collector current leaves through the
+port that the second stage senses.
 
-Every dummy is shorted across its body in Metal2 and tied to vss, and LVS
-drops it. The end dummies of the columns lie under two Metal5 vss rails,
-which join at the east edge, and the dummies of the top resistors reach the
-lower rail. Magic writes rppd without EXTBlock (111/0). The script writes a
-small GDS with one EXTBlock rectangle for each resistor size, reads it after
-``gds readonly true``, and places one over every resistor, so the marker
-goes into the GDS as drawn.
+Every tap from tn1 to tn30 and tp1 to tp30 is labelled on a Metal3 pad at the
+middle of its plate, over a 2 x 2 Via2 array. tn0, tp0, tn16, tp16, tn31 and
+tp31 are labelled on the Metal3 of their straps and plates. The extracted
+capacitances of tn_k and tp_k agree within 0.04 fF for every k but 0 and 16,
+where the straps differ (43.0 and 48.6 fF at t0, 46.7 and 25.3 fF at t16). The
+top taps tn0 and tp0 also feed the gates of the drain clamps.
+
+The dummies of the top resistor row are shorted across their bodies in Metal2
+and tied to the Metal5 vss rail, and LVS drops them. The string columns have
+no dummies. Along a column every head faces another head except at the ends
+of the columns, where side N and side P end alike. Across the columns side N
+holds the two outer columns, whose outer edges face the top-resistor row and
+open field, while both edges of side P's columns face segments. The rppd
+model has no term for this, so no bench shows its effect.
+
+Magic writes rppd without EXTBlock (111/0). The script writes a small GDS with
+one EXTBlock rectangle for each resistor size, reads it after ``gds readonly
+true``, and places one over every resistor, so the marker goes into the GDS as
+drawn.
+
+Wiring of the load path
+-----------------------
+
+The extraction carries capacitance only, so the resistance of the wiring in
+the collector loads is measured on the GDS by
+``tools/rules/measure_wiring.py`` with KLayout's resistance extraction (square
+counting), at the kit's typical values (0.110 Ohm/sq on Metal1, 0.088 on
+Metal2 to Metal5, 9 Ohm a cut) and high-end values (0.135, 0.103 and 20 Ohm).
+The contacts are left out, because the rppd model holds their resistance. For
+every load-path net (vdd, tn_mid, tp_mid and every tap) the current of each
+rppd head is spread evenly over its contacts, and the net is reduced to a star
+from its label to its heads. The branches toward two heads join two segments
+in series. The common branch of a tap leads to its switch, where the cascode
+absorbs it, and the common branch of vdd carries the current of both sides
+alike.
+
+The wiring of a step is the branch of tap k toward segment k plus the branch
+of tap k+1 toward segment k, the wiring in series with segment k between two
+tap points. A step is VT ln(1 + (segment + wiring) / load), so this wiring
+enlarges the step by its share of the segment. The top path of a side is the
+vdd branch, both branches of its midpoint and the branch of t0 toward the top
+resistor. Its difference between the sides adds offset (1.3 uV an Ohm at
+27 C) and drift.
+
+.. list-table:: Wiring of the load path, ``signoff run signoff/input_stage.toml``
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - High-end
+     - Budget (own row)
+   * - Step wiring inside a column
+     - under 1 mOhm, 0.005 Ohm by hand
+     - under 1 mOhm
+     - 1 % of the segment, 2 % at high-end values
+   * - Step wiring at side N's turn, steps 15 and 16
+     - 0.331 Ohm (0.37 %)
+     - 0.405 Ohm (0.46 %)
+     -
+   * - Step wiring at side P's turn
+     - 0.096 Ohm (0.11 %)
+     - 0.131 Ohm (0.15 %)
+     -
+   * - Step wiring of step 0, side N and side P
+     - 0.173 and 0.055 Ohm
+     - 0.305 and 0.100 Ohm
+     -
+   * - Step wiring of step 30 (sense end)
+     - 0.243 Ohm (0.26 %)
+     - 0.455 Ohm (0.48 %)
+     -
+   * - Top path, side N and side P
+     - 1.815 and 1.711 Ohm
+     -
+     - 1 Ohm apart
+   * - Largest step wiring (step_wiring, step_wiring_high)
+     - 0.37 %
+     - 0.48 %
+     - 1 % and 2 %
+   * - Top paths apart (top_wiring_difference)
+     - 0.104 Ohm
+     -
+     - 1 Ohm
+
+Square counting takes a port inside a plate as joined to it at no cost, so a
+join as wide as its heads reads under 1 mOhm, where the current crosses about
+1.3 um of Metal1 and Metal2 20 um wide (about 0.005 Ohm by hand). The tcltest
+case ``plate-join`` shows this on a drawn case and is a listed miss in
+``tests/misses``. Straps and lines read their squares and cuts within a few
+percent, as the other cases of ``tests/wiring.test`` show.
+
+``make extract`` writes the branches to ``build/layout/input_stage.wiring``,
+and ``tools/core_netlist.tcl`` puts every branch of 1 mOhm or more in series
+with its rppd terminal (16 resistors on the core), with a temperature
+coefficient of 3,300 ppm/K, which is assumed because the kit gives none. Every
+sign-off bench therefore simulates the core with its load wiring, and the
+wiring bench fails unless the simulated netlist carries every branch that it
+measures. The planted fault ``tests/faults/narrow_join.patch`` draws every join
+inside a column as a strap 0.8 um wide at the column's edge. It passes Magic's
+DRC and LVS, and the wiring row fails it with 2.0 Ohm (2.4 %) beside each
+segment.
 
 Placement measure
 -----------------
@@ -255,8 +356,8 @@ or bodies.
      - segments between tn_k and tn_k+1, tp_k and tp_k+1
      - side n minus side p, at most 0.29 um
    * - order
-     - n0, p0, n1 and on to p30
-     - each segment beside the next
+     - n_k and p_k for every k
+     - each segment beside its partner
    * - dummies
      - every npn13G2 and rppd outside the groups
      - every terminal on vss
@@ -268,18 +369,17 @@ merges them, so they are judged as one group about the middle of the cascodes.
 Two segments are beside each other when they face across a gap no wider than
 either body with no other resistor in it.
 
-The strings cannot share a centroid exactly. Segment n_k lies one slot pitch
-(9 um) before p_k along the string, and the columns run down and up in turn,
-so these steps cancel except for the unequal column lengths (8, 8, 8 and 7
-pairs of segments that grow by 0.42 % each), which leave 0.148 um along the
-columns. The bound of 0.29 um is one slot pitch over the 31 pairs, the offset
-that a single pair left uncancelled would give.
+The strings cannot share a centroid exactly. The first two columns hold 16
+segments and the last two 15, which grow by 0.42 % each, so the areas of the
+two halves differ and leave 0.029 um across the columns. One pair of segments
+in exchanged columns would move side N by 1.35 um, and the bound of 0.29 um is
+a fifth of that.
 
 The script prints a PASS or FAIL line for every group with its offsets in both
 axes. It exits with 1 on a failure, including a net that carries two labels,
 and with 2 when it cannot measure: a missing or unreadable file, a label that
 is missing or lies off its metal, or a group with no device. On the core every
-group passes with no offset, and the strings at -0.148 um along the columns.
+group passes with no offset, and the strings at +0.029 um across the columns.
 The planted fault ``tests/faults/column_pattern.patch`` draws the pair in
 columns, one side a column. It passes both DRC runs and LVS, and the measure
 fails it with the two sides' centroids 7.6 um apart.
@@ -314,7 +414,7 @@ the extracted netlist keeps their names for probes such as
      - west end of the track at the cascode row
    * - vss
      - Metal5
-     - rail at the east edge
+     - east end of the rail under the top resistors
    * - inp, inn
      - Metal4
      - foot of the riser below the array
@@ -326,7 +426,8 @@ the extracted netlist keeps their names for probes such as
      - gate stub of the bootstrap PMOS
    * - tn0 to tn31, tp0 to tp31
      - Metal3
-     - tap line at its first contact
+     - pad or strap on the join of the tap's heads (section Top resistors
+       and trim strings)
    * - cn, cp, tail, replica
      - Metal5
      - west end of the bus
@@ -355,10 +456,10 @@ Extracted wiring capacitance, from ``make extract``, in fF:
      - 224.8
      - 20.5
      - 20.0
-     - 279.1
+     - 281.2
      - 34.5
-     - 32.1
-     - 32.3
+     - 43.0
+     - 48.6
 
 Building and checking
 ---------------------
@@ -379,14 +480,18 @@ Building and checking
      - writes ``build/layout/input_stage.extracted.spice``, the netlist that
        both sign-off configurations simulate (``tools/core_netlist.tcl``:
        ``selft=0`` on every npn13G2, devices on one net left out, the clamp
-       units named as in the schematic)
+       units named as in the schematic, the load wiring that
+       ``tools/rules/measure_wiring.py`` measures in series with the rppd)
    * - ``make rules``
      - LU.b, the wide-metal spacing rules, the placement of the matched
        groups and the kit's antenna deck
+   * - ``signoff run signoff/input_stage.toml``
+     - the above with the rows of the core alone: the first-stage load pole
+       and the wiring of the load path, and the layout faults
    * - ``klayout -zz -r tools/plot_layout.py -rd gds=build/layout/input_stage.gds -rd png=doc/plots/input_stage_layout.png``
      - draws the picture above
 
-Both DRC runs report no error, and LVS matches 190 devices and 72 ports. The
+Both DRC runs report no error, and LVS matches 194 devices and 72 ports. The
 netlist gives the hv MOS its width as the total of all fingers, and the
 script draws each unit at the finger width. Magic reports the rppd lengths
 to 10 nm, so segments of 6.175 um, for example, extract at 6.18 um, and the

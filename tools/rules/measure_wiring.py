@@ -81,6 +81,8 @@ def tech(values, cuts):
         conductor = pex.RExtractorTechConductor()
         conductor.layer = index
         conductor.resistance = metal1 if index == 0 else upper
+        # Square counting reads lines and straps to their squares, but takes a port inside a plate
+        # as joined to it at no cost (tests/misses). Tesselation gave negative and infinite elements.
         conductor.algorithm = pex.Algorithm.SquareCounting
         stack.add_conductor(conductor)
     # every cut counts as one cut whatever its size, so each size gets a layer of its own
@@ -362,8 +364,8 @@ class Wiring:
     def largest(self, values):
         return max(100 * wiring[values] / segment for _, _, _, wiring, segment in self.steps)
 
-    # The common branch is left out: it lies in the switch, supply or sense path rather than between
-    # two segments, and the cascode absorbs it.
+    # The common branch is left out. A tap's lies in the switch path, which the cascode absorbs, and
+    # vdd's carries the current of both sides alike.
     def annotation(self, source):
         lines = [f"tc1 {TC1:g}", f"* wiring branches of {source} at typical values: net, far net, Ohm"]
         for name in self.nets:
