@@ -105,8 +105,12 @@ Operating conditions
 The other crossing, ss transistors with bcs passives at -40 C and 3.0 V, is
 a hand run, and so are ss transistors with wcs passives and ff transistors
 with bcs passives at both supply ends and both temperature ends (C4 of
-``doc/design_review.rst``). Every deck bench passes at each of them except the
-register bench at ss, -40 C and 3.6 V, which finds no operating point.
+``doc/design_review.rst``). Every deck bench passed at each of them except the
+register bench at ss, -40 C and 3.6 V, which finds no operating point. Those
+hand runs were made before the strings were redrawn head to head. Since then
+only the loop bench has run again at the six crossings of ss with wcs and ff
+with bcs, through ``signoff sim``, and it passes at each (phase margin 74.9
+to 88.5 deg, gain at least 102.4 dB).
 
 Electrical characteristics
 --------------------------
