@@ -730,8 +730,7 @@ foreach role {dummy n p p n dummy} j {0 1 2 3 4 5} {
 }
 lassign [dict get $rt_x n] n_left n_right
 lassign [dict get $rt_x p] p_left p_right
-lassign [dict get $rt_box n] n_left_box n_right_box
-lassign [dict get $rt_box p] p_left_box p_right_box
+set n_left_box [lindex [dict get $rt_box n] 0]
 set rt_top [lindex $n_left_box 3]
 set rt_foot [lindex $n_left_box 1]
 
@@ -742,7 +741,7 @@ set join_low [expr {$rt_top - 0.335}]
 set join_cuts [expr {$rt_top + 0.13}]
 set p_join [expr {$rt_top + 0.75}]
 set n_join [expr {$p_join + 0.3}]
-set join_top {1 82.9 2 83.7 3 84.6}
+set join_top [dict create 1 [expr {$ring_y1 - 0.1}] 2 [expr {$ring_y1 + 0.7}] 3 [expr {$ring_y1 + 1.6}]]
 
 set x1 [expr {$p_left - 1.0}]
 set x2 [expr {$p_right + 1.0}]
@@ -797,7 +796,6 @@ via [east_x vss] $rail_y 4 5
 set column_x0 [expr {$rt_x0 + 5 * $top_resistor_pitch + ($top_resistor_w + 0.44) / 2.0 + 1.3 + ($segment_w + 0.44) / 2.0}]
 proc column_x {c} {global column_x0 column_pitch; return [expr {$column_x0 + $c * $column_pitch}]}
 set segments [llength $segment_l]
-set column_sides {n p p n}
 set segment_box {}
 
 proc stack {columns ks start direction} {
@@ -854,6 +852,8 @@ set n_low 1.9
 set n_high [expr {$rt_foot - 0.28}]
 set p_low 0.2
 set p_high 1.6
+set gate_y {tp0 0.2 tn0 1.0}
+set gate_x [expr {$n_right + 2.0}]
 
 set x1 [expr {$n_right - 1.0}]
 set x2 [lindex $n0_bar 2]
@@ -865,7 +865,7 @@ name_net tn0 metal3 [column_x 0] [expr {($n_low + $foot_high) / 2.0}] [port_of t
 
 set x1 [expr {$p_right - 1.0}]
 set x2 [lindex $p0_bar 2]
-set x3 113.6
+set x3 [expr {$gate_x + 0.6}]
 plate $x1 $p_low [expr {$p_right + 1.0}] $foot_high 2
 plate $x1 $p_low $x2 $p_high 2
 plate [lindex $p0_bar 0] $p_low $x2 $foot_high 3
@@ -877,16 +877,17 @@ cuts [expr {[lindex $p0_bar 0] + 0.1}] [expr {$p_high + 0.12}] [expr {$x2 - 0.1}
 name_net tp0 metal3 [column_x 1] [expr {($n_low + $foot_high) / 2.0}] [port_of tp0]
 
 # clamp gates from the east risers to the top taps, gate current only
-set gate_y {tp0 0.2 tn0 1.0}
 foreach net {tp0 tn0} {
     set y [dict get $gate_y $net]
     via [east_x $net] $y 3 4
     m4_stub $net [east_x $net] $y [track_of cascode $net]
 }
-hwire metal3 [east_x tp0] [expr {$p_right - 0.6}] 0.2 $track_w
-via [expr {$p_right - 0.6}] 0.4 2 3
-hwire metal3 [east_x tn0] 113.0 1.0 $track_w
-vwire metal3 113.0 0.82 [expr {$n_low + 0.2}] $track_w
+set y [dict get $gate_y tp0]
+hwire metal3 [east_x tp0] [expr {$p_right - 0.6}] $y $track_w
+via [expr {$p_right - 0.6}] [expr {$y + 0.2}] 2 3
+set y [dict get $gate_y tn0]
+hwire metal3 [east_x tn0] $gate_x $y $track_w
+vwire metal3 $gate_x [expr {$y - $track_w / 2.0}] [expr {$n_low + 0.2}] $track_w
 
 # Sense ends at the foot of the last two columns. At code 31 the collector current leaves through
 # the same port that the second stage senses, so this port is a plate with cut arrays as well.
