@@ -439,8 +439,7 @@ def main():
     parser.add_argument("--segments", type=int, default=SEGMENTS,
                         help=f"segments a string, {SEGMENTS} by default")
     parser.add_argument("--annotate", metavar="FILE", help="write the branches for tools/core_netlist.tcl")
-    parser.add_argument("--netlist", metavar="FILE", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="a simulated netlist that must carry the branches, $SIGNOFF_NETLIST by default")
+    parser.add_argument("--netlist", metavar="FILE", help="a simulated netlist that must carry the branches")
     options = parser.parse_args()
     if options.segments < 1:
         parser.error("a string needs at least one segment")
@@ -451,7 +450,7 @@ def main():
         lines = wiring.report()
         if options.annotate:
             write(options.annotate, wiring.annotation(options.gds))
-        if options.netlist:
+        if options.netlist is not None:
             carried(wiring, options.netlist)
     except CannotMeasure as error:
         print(f"wiring: error: {error}")
