@@ -640,5 +640,6 @@ function 272 s. On the same machine the verify run of sample 19 alone took
 65 s with the redrawn core, 65 s with the same core without its wiring
 resistors and 73 s with the core of d5bd034, so the redraw did not slow the
 trim bench. The loop bench, whose ramps now take trtol=1, took 1,372 s
-against 856 s in version 213356e.
+against 856 s in version 213356e. Version ad46e9a runs the same simulations
+and took 177.9 CPU minutes in 31.6 minutes on the same machine.
 

@@ -100,8 +100,9 @@ The benches run the clock at 10 MHz and change inputs half a period before each 
 | CI run 7, version d5bd034, 8 cores | 18.5 min | 108.7 min |
 | CI run 8, version 44e29eb, 8 cores shared with one review job | 27.7 min | 148.2 min |
 | CI run 9, version be2344b, 8 cores | 28.4 min | 163.4 min |
+| CI run 10, version ad46e9a, 8 cores | 31.6 min | 177.9 min |
 
-The budget is 90 CPU minutes. Runs 1 and 2 spent most of their time in operating points by source stepping, which the dummy devices of the extracted core forced on every point (design notes); run 3 leaves them out of the simulated netlist and adds the fourth corner. Run 4 adds the model, the register and its flow, and takes the bias current by a DC sweep, which brings the whole run within the budget. Runs 4 and 5 end SIGNOFF PASS for `signoff/intrim.toml` and SIGNOFF OPEN for `signoff/input_stage.toml` on its one pending row. Run 5 adds the datasheet and gives the same figures to the last printed digit. Run 6, on the redrawn core, reads every offset as a tester does, verifies every trimmed part with both load returns and runs the loop at codes +31 and -31 from supply ramps; it ends SIGNOFF PASS for both configurations but takes 132.4 CPU minutes, 57 of them in the trim bench. Run 7 moves the function bench to the klu solver and gives the same figures in 108.7 CPU minutes, still over the budget, 53 of them in the trim bench. Run 8, on the strings redrawn head to head and with the load wiring in the simulated core, ends SIGNOFF FAIL, because the loop bench's ramp stalled at the pin switch at slow_cold and at fast_hot_slow_passives. Run 9 takes the loop's ramps at trtol=1 and ends SIGNOFF PASS for both configurations in 163.4 CPU minutes, 77 of them in the trim bench and 23 in the loop bench. On the machine of run 9 one verify run of the trim bench (sample 19) takes 65 s with the redrawn core and 73 s with the core of run 7, so the redraw does not slow the trim bench. The design notes (section CI time) give the breakdown and the attempts to cut it, and `signoff/pending` lists the budget as unmet.
+The budget is 90 CPU minutes. Runs 1 and 2 spent most of their time in operating points by source stepping, which the dummy devices of the extracted core forced on every point (design notes); run 3 leaves them out of the simulated netlist and adds the fourth corner. Run 4 adds the model, the register and its flow, and takes the bias current by a DC sweep, which brings the whole run within the budget. Runs 4 and 5 end SIGNOFF PASS for `signoff/intrim.toml` and SIGNOFF OPEN for `signoff/input_stage.toml` on its one pending row. Run 5 adds the datasheet and gives the same figures to the last printed digit. Run 6, on the redrawn core, reads every offset as a tester does, verifies every trimmed part with both load returns and runs the loop at codes +31 and -31 from supply ramps; it ends SIGNOFF PASS for both configurations but takes 132.4 CPU minutes, 57 of them in the trim bench. Run 7 moves the function bench to the klu solver and gives the same figures in 108.7 CPU minutes, still over the budget, 53 of them in the trim bench. Run 8, on the strings redrawn head to head and with the load wiring in the simulated core, ends SIGNOFF FAIL, because the loop bench's ramp stalled at the pin switch at slow_cold and at fast_hot_slow_passives. Run 9 takes the loop's ramps at trtol=1 and ends SIGNOFF PASS for both configurations in 163.4 CPU minutes, 77 of them in the trim bench and 23 in the loop bench. On the machine of run 9 one verify run of the trim bench (sample 19) takes 65 s with the redrawn core and 73 s with the core of run 7, so the redraw does not slow the trim bench. Run 10 changes only the layout script's form (the same GDS) and how the wiring bench names its netlist; it gives the same figures and ends SIGNOFF PASS for both configurations in 177.9 CPU minutes. The design notes (section CI time) give the breakdown and the attempts to cut it, and `signoff/pending` lists the budget as unmet.
 
 `make rules` measures two of the kit's rules on `build/layout/input_stage.gds` with `tools/rules/measure_rules.py`, which runs under `$PYTHON_EXE` with KLayout's `klayout.db` module. It is written in Python rather than Magic Tcl because Magic reads a GDS through its tech file, which folds Activ, pSD and NWell into its own device types and splits each metal among contact types, and its Tcl gives no access to geometry beyond its own DRC. LU.b (SG13G2 Layout Rules, section Additional Rules for Substrate and NWell Ties) is measured as the largest distance from any point of N+ Activ outside a well to a contacted substrate tie. N+ Activ is Activ (1/0) not under pSD (14/0) or nSD:block (7/21) and outside NWell (31/0) and PWell:block (46/21), as in the kit's KLayout deck, and a tie is Activ under pSD outside those wells with a Cont (6/0) inside it. For the spacing rules the part of a line wider than the rule's width is found by shrinking and regrowing the metal by half that width, and each of its edges is paired with the facing metal edges within twice the rule's space.
 
